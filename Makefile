@@ -1,0 +1,32 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/.installed
+DEVICES := nlvt plvt nnvt
+
+.PHONY: setup study gds netlists test signoff check
+
+setup: $(READY)
+
+$(READY): pyproject.toml tools/setup
+	bash tools/setup $(VENV)
+
+study: $(READY)
+	$(PYTHON) -m liens study
+
+gds: $(READY)
+	$(PYTHON) layout/liens_sweep.py --out build/gds $(DEVICES)
+
+# rewrites the committed schematic netlists of the test structures
+netlists: $(READY)
+	$(PYTHON) structures/liens_sweep.py
+
+test: $(READY)
+	$(PYTHON) -m pytest -q
+
+signoff: gds
+	signoff lock
+	signoff run signoff/liens_devices.toml
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending

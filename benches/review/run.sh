@@ -1,0 +1,29 @@
+#!/bin/sh
+# usage: PDK_ROOT=... sh run.sh DECK CORNER, with DECK charge_share or read_mismatch
+set -eu
+: "${PDK_ROOT:?PDK_ROOT must name the kit root}"
+deck=$1
+corner=$2
+here=$(cd "$(dirname "$0")" && pwd)
+
+case $corner in
+  tt) section=tt temperature=27 vdd=1.2 teval=0.45n ;;
+  ss) section=ss temperature=-40 vdd=1.14 teval=0.8n ;;
+  ff) section=ff temperature=-40 vdd=1.26 teval=0.3n ;;
+  tt_mm) section=tt_mm temperature=27 vdd=1.2 teval=0.45n ;;
+  *) echo "unknown corner $corner" >&2; exit 1 ;;
+esac
+
+run=/tmp/issue6/${deck}_$corner
+mkdir -p "$run"
+cp "$here/$deck.spice" "$here/read_stack.spice" "$run/"
+cat > "$run/corner.spice" <<END
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $section
+.temp $temperature
+.param vdd=$vdd teval=$teval
+END
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$run/.spiceinit"
+
+cd "$run"
+OMP_NUM_THREADS=1 ngspice -b "$deck.spice" > "$deck.log" 2>&1
+grep -E '^[a-z0-9_]+ += ' "$deck.log"

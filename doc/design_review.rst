@@ -1,0 +1,344 @@
+Design review
+=============
+
+This page lists the faults found in the architecture before the design was
+built. Each finding gives the case that fails, its severity, the fix that the
+architecture now carries, the test or sign-off run that covers it, and its
+state in this repository. A finding is covered when the test or run that
+covers it is part of the repository. It is open while that test or run is
+still to be built, and the part of the project that brings it is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 16 16
+
+   * - id
+     - finding
+     - severity
+     - state
+   * - R1
+     - The fT form used Cgd where the H21 crossing needs Cdg.
+     - high
+     - open
+   * - R2
+     - The drop-Cp fault could not fail a row that failed already.
+     - high
+     - open
+   * - R3
+     - The Rg intercept window was too low in frequency.
+     - medium
+     - open
+   * - R4
+     - Magic's extracted Rg already holds the channel term.
+     - medium
+     - covered
+   * - R5
+     - The replica stacks were always on.
+     - high
+     - open
+   * - R6
+     - A half cell does not give half a step.
+     - high
+     - open
+   * - R7
+     - The reference groups shared drivers.
+     - high
+     - open
+   * - R8
+     - The comparator offset budget left out the latch.
+     - high
+     - open
+   * - R9
+     - The energy came to over 1 pJ as budgeted.
+     - high
+     - open
+   * - R10
+     - The evaluation budget used the wrong corner extremes.
+     - medium
+     - open
+   * - R11
+     - LIENS could not size the devices of the column.
+     - medium
+     - open
+   * - R12
+     - CI took over 60 minutes on 2 cores.
+     - high on 2 cores
+     - open
+
+The primitives (``liens/primitives.py``) and the Magic extraction
+(``liens/extract.py``) exist. The three test structures liens_sweep_nlvt,
+liens_sweep_plvt and liens_sweep_nnvt pass DRC, LVS and PEX in
+``signoff run signoff/liens_devices.toml``. No bench of either sign-off
+configuration exists yet. The figures below come from schematic-level
+ngspice runs on the kit's models and from one small Magic extraction.
+
+R1. fT form used Cgd where H21 needs Cdg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: For nlvt, 16 x 1.2 um, tt, Vgs = Vds = 1.2 V, the device has gm
+   9.22 mS, Cgg 23.6 fF, Cgd 4.34 fF and Cdg 9.97 fF. The unity crossing of
+   H21 is at 68.0 GHz. The form with Cgd gives 63.4 GHz, which is 6.8 % low,
+   and equation 1 of the reference study is 8.4 % low. Every width of all
+   three devices fell outside the 3 % row at every corner. The kit's BSIM4
+   charge model is not reciprocal, and h21 = y21/y11 carries Cdg, not Cgd.
+:Fix: fT is computed as ``gm / (2 pi sqrt(Cgg^2 - Cdg^2))``, with Cdg taken
+   from Y21 after Rg has been removed from Z11. The error against the H21
+   crossing is then +0.2 to +1.2 % for nlvt and nnvt and -1.7 to +2.1 % for
+   plvt.
+:Covered by: A test that the schematic-level device comes within 1.5 % of
+   fT_H21, and the spec rows ft_nlvt, ft_plvt and ft_nnvt.
+:State: Open. The test and the benches come with the finger study.
+
+R2. drop-Cp fault could not fail a row that already failed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: With the Cgd form, the clean design already failed ft_nlvt, so the
+   fault had no passing row to turn into a failing one. Dropping Cp even
+   moved the error at 1.2 um from -5.5 % to -0.3 %. With the form of R1 and
+   2.5 fF of drawn parasitic, the honest model reads 0.9 % and the fault
+   7.2 % at 1.2 um. The fitted intercept is the drawn parasitic less about
+   1.2 fF from the width offset of the model, so the fault escapes when less
+   than about 1.7 fF is drawn.
+:Fix: The drawn parasitic is reported as the difference of the extracted
+   and the schematic-level intercepts. The margin of the fault is confirmed
+   at every corner before its ``[[fault]]`` entry is added. The primitive is
+   never enlarged to catch the fault. If the fault stays under 3 % on the
+   drawn primitive, the miss is listed.
+:Covered by: The ``[[fault]]`` entry drop_cp, and a test of the margin at
+   Wu = 1.2 um.
+:State: Open. Both come with the finger study.
+
+R3. Rg intercept window too low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A device with no gate resistance at all, at Wu = 1.2 um, fitted from
+   20 to 200 GHz as Re(Z11 - Z12) against omega^-2, gives an intercept of
+   10.2 ohm for nlvt and -4.9 ohm for nnvt. The false term falls as 1/Wu and
+   so imitates a trend with width. A negative Rg leaves fmax undefined.
+:Fix: The sweep runs to 2 THz and the fit uses 0.2 to 2 THz, which leaves
+   0.57 ohm at 1.2 um. A second run with the gate resistors shorted must
+   give under 1 ohm, and the method's Rg must agree with the difference of
+   the two runs within 5 %. An Rg of zero or below is an error.
+:Covered by: Tests of a device with no gate resistance, of Rg against the
+   shorted-gate difference within 5 %, and of a negative intercept.
+:State: Open. The tests come with the finger study.
+
+R4. Magic's extracted Rg already holds the channel term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Magic 8.3.629 ``extresist`` on two fingers of L = 0.15 um gave
+   477 ohm at W = 2 um and 799 ohm at W = 4 um. This is
+   Rsh (extension + W/2) / L per finger, since Magic ties each finger at its
+   middle. The separate distributed-gate column of the first plan would have
+   counted the channel term twice. With G as a plain label, the gate got no
+   resistor at all.
+:Fix: There is no separate distributed-gate column. The study states the
+   mid-finger convention beside the distributed value Rsh W / (3 L). G is a
+   pin-purpose port, and a gate net without a resistor is an error.
+:Covered by: ``tests/test_extract.py::test_gate_resistance_against_hand_calculation``
+   compares the extracted gate resistance of a primitive with
+   Rsh_poly (extension + Wu/2) / (L Nf) plus the contacts.
+   ``tests/test_extract.py::test_primitive_without_gate_port_fails`` checks
+   that a primitive drawn without a G port fails extraction.
+:State: Covered by these two tests. The statement of the convention belongs
+   to the study document, which comes with the finger study.
+
+R5. Replica stacks always on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Four replica stacks with their gates on VDD, against a precharge
+   device of 1 um, held the replica line at 0.36 V at tt and 0.11 V at ss,
+   -40 C. Both are below the 0.6 V trip, so EVAL never opened. With a strong
+   precharge device, 55 uA flowed while CLK was low, and the energy then
+   depended on the clock period.
+:Fix: The replica stacks are gated by EVAL through row drivers and the
+   replica line precharges to vdd. The trip is held until CLK falls. Energy
+   is measured over a fixed period of 20 ns.
+:Covered by: The column bench at every corner (step_min_mv, errors and
+   energy_pj), and a start-up case in which the first operation follows
+   power-up.
+:State: Open. It comes with the column's cells.
+
+R6. Half cell is not half a step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: An upper device of twice the length gave 0.52 to 0.58 of the current
+   of a full stack at the 1.2 V corners, 0.62 at fs, -40 C, 1.14 V, and 0.85
+   at ss, -40 C, 0.9 V. The last leaves count T + 1 a margin of only 0.15
+   step. Doubling the capacitance of RBLR with 2T + 1 stacks is exact, but
+   it adds about 0.3 pJ, which is past the energy row.
+:Fix: The half step is a capacitor kick on RBLR. Its ratio to the step must
+   stay within 0.4 to 0.6 at every corner and crossing.
+:Covered by: A column-bench figure of the half-step ratio at every corner,
+   and the crossing runs.
+:State: Open. It comes with the comparator and column benches.
+
+R7. Reference groups on shared drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A group of 8 reference stacks on a single enable of row size (40 fF)
+   rose to only 0.8 V within a 0.5 ns window. It delivered 5.7 % of the
+   charge of eight rows at tt, so every decision with T >= 8 failed.
+:Fix: Each reference stack has its own row driver, which is the same cell
+   in the same layout context as a row.
+:Covered by: The errors of the column bench at every corner, at T = 7, 8
+   and 15.
+:State: Open. It comes with the column's cells.
+
+R8. Comparator offset budget left out the latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A StrongARM latch with an input pair of W = 8 um, L = 1 um and
+   minimum-length latch devices had a latch share of 9.0 mV and a total
+   offset sigma of 9.4 mV, against 5 mV. The best of nine sizings passed by
+   8 %. Near a common mode of 1.2 V the latch share grew 2.5 to 4 times.
+:Fix: The input pair has W L of about 16 um^2. The latch is sized by
+   simulation with regular-Vt or longer devices, and a preamplifier is the
+   fallback. The offset is measured and locked at common modes of 1.18 V,
+   1.0 V and 0.8 V.
+:Covered by: The rows offset_sigma, offset_sigma_hi and offset_sigma_lo, 40
+   samples each.
+:State: Open. It comes with the comparator and column benches.
+
+R9. Energy over 1 pJ as budgeted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Simulated minimal AND2 drivers with 1.5 fF of wire, at tt, count 16
+   and T = 15, gave 0.18 pJ for the rows, 0.17 pJ for the reference enables,
+   0.11 pJ for the EVAL fan-out, 0.23 to 0.27 pJ for the lines and 0.22 pJ
+   for the comparator and timing. The total is 0.91 to 0.95 pJ, and 1.25 pJ
+   with a 10 ns period and the replica always on.
+:Fix: The replica is gated as in R5. The budget was rebuilt from simulated
+   drivers and comes to about 0.82 pJ. Energy is named the tightest row of
+   the specification, and its levers are the gate load of the upper read
+   device, the driver sizes and the comparator input capacitance.
+:Covered by: The energy row at tt, and a test that compares the calculated
+   energy of one driver with its simulation.
+:State: Open. It comes with the column's cells and with the comparator and
+   column benches.
+
+R10. Evaluation budget used the wrong corner extremes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The extremes of the stack current are ss, 125 C (8.35 uA) and ff,
+   -40 C (22.7 uA), a spread of 2.7 to 1, and not ss cold and ff hot as
+   first assumed. A C_rep of 47 fF gives a step of 35 to 39 mV at tt, not
+   30 mV. At count 16, RBL falls to 0.49 to 0.60 V, not to above 0.7 V.
+:Fix: The budget was redone with these extremes for a step of about 32 mV
+   at tt. The compression of the top steps is counted in the step budget.
+:Covered by: step_min_mv at every corner, which includes the step from
+   count 15 to 16.
+:State: Open. It comes with the column's cells and with the comparator and
+   column benches.
+
+R11. LIENS could not size the column's devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The read stack, the latch and the drivers use nfet_01v8 and
+   pfet_01v8, which the study did not cover. The input pair at
+   W L = 8 um^2 and L = 1 um has a Cgg of 50.7 fF, while the table at
+   L = 0.15 um would predict 10.2 fF, five times too low, and the sizing
+   test would still pass.
+:Fix: The nsvt and psvt primitives are added. ``liens size`` characterises
+   each device at its own L and bias and refuses anything it has not
+   characterised. Every device of the column is in
+   ``sizing/cim_column.toml`` with a pick or a stated rule.
+:Covered by: A test that an uncharacterised L is refused, and the sizing
+   report comparing the predictions with the extracted column.
+:State: Open. It comes with the column's cells.
+
+R12. CI time over 60 minutes on 2 cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: Loading the kit's models takes 5.1 to 6.0 s per ngspice process.
+   The 297 processes of the study benches spent 27 CPU-minutes on loading,
+   the drop-Cp fault 9 more, and the column benches 31 to 98 CPU-minutes.
+   This is about 104 minutes on 2 cores.
+:Fix: One ngspice process runs per device and corner, with all widths and
+   analyses in a ``.control`` loop. Stretch rows run at four corners and the
+   bench lengths are trimmed. CI is timed once under ``taskset -c 0,1``.
+:Covered by: The wall time in the CI log, and the recorded 2-core timing.
+:State: Open. The deck with one process per device and the study benches
+   come with the finger study. The 2-core timing is recorded in the README
+   once it has been made.
+
+Second review
+-------------
+
+Three further cases were filed from a reading of the architecture alone,
+with no simulation. The figures given with them are estimates from the
+values of the architecture. Each case gives a rule that the column must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - id
+     - finding
+     - state
+   * - S1
+     - Active rows that store 0 draw charge from RBL and can give a false 1.
+     - not built yet; on the pending list
+   * - S2
+     - The decisions bench can skip count = T, the only case that needs the
+       half step.
+     - not built yet; on the pending list
+   * - S3
+     - Decisions are never checked with mismatch, and the permitted errors
+       use up the half step.
+     - not built yet; on the pending list
+
+S1. Rows storing 0 draw charge from RBL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: All ones are written, so the node between the two read devices of
+   every cell sits at 0 V. All zeros are then written, and an operation runs
+   with every X = 1 and T = 0, for a count of 0. The upper device of each
+   cell, gated by RWL, turns on and charges the internal node from RBL to
+   about 0.55 V. Two separately drawn contacted diffusions and their wire
+   come to about 0.8 fF. Each row takes about 0.3 fC, or 1.6 mV on 200 fF,
+   and sixteen rows take about 26 mV. This is more than the half step of
+   16 mV, so DOUT is 1 where it should be 0. The column bench may set its
+   counts by switching X over weights that are all ones, and rw reads one
+   row at a time, so every row of the sign-off table would pass.
+:Rule: The upper device of the read stack, with its drain on RBL, is gated
+   by Q and the lower device by RWL. The reference and replica stacks are
+   drawn to match. The column bench adds an operation with every X high
+   directly after the rows that do not count have been rewritten from 1
+   to 0.
+:State: Not built yet, and on the pending list.
+
+S2. Decisions bench skips count = T
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: The column bench checks each count at the thresholds just below and
+   just above, which for count 8 reads as T = 7 and T = 9. T = 8, which must
+   give 0, is never run, although it is the only case that depends on the
+   half step. If the kick capacitor is driven by the inverse of EVAL, its
+   bottom plate returns to vdd when EVAL ends, before the comparator
+   decides, and the half step is cancelled. T = 7 and T = 9 still pass by a
+   full step, while T = 8 is decided by the offset of the comparator.
+:Rule: The decisions bench runs T = count - 1, T = count and T = count + 1
+   for every count at which that code exists. The bottom plate of the kick
+   capacitor stays low until CLK falls.
+:State: Not built yet, and on the pending list.
+
+S3. Decisions never checked with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: With a step of 20 mV, a comparator offset sigma of 5 mV and a
+   half-step ratio of 0.4, 8 mV of margin remains. That is 1.6 sigma, so
+   about 5 % of columns decide wrongly at that boundary from the comparator
+   alone. The mismatch of the read stacks has no budget. With the Vt
+   coefficient quoted in the architecture, the 0.42 x 1 um device has a
+   sigma of 8.4 mV, which is about 3 % of its current. Count 16 against
+   T = 15 adds about 5 mV sigma at tt, for about 7 mV in all against a half
+   step of 16 mV.
+:Rule: The mismatch of the comparator and of the read stacks is budgeted
+   together against the half step for a stated yield. Mismatch samples of
+   the whole column at T = 15 with counts 15 and 16 confirm the budget, and
+   the stacks and the comparator are sized to meet it.
+:State: Not built yet, and on the pending list.

@@ -1,0 +1,5 @@
+import sys
+
+from liens.cli import main
+
+sys.exit(main())

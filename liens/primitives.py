@@ -1,0 +1,342 @@
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from liens import tech as techfile
+
+GATE_STYLES = ("one_side", "both_sides")
+
+
+class DrawError(ValueError):
+    pass
+
+
+@dataclass
+class Primitive:
+    """What draw() placed, in database units, for the structures and the tests."""
+
+    device: str
+    model: str
+    l: int
+    unit_width: int
+    fingers: int
+    gate: str
+    stripe_width: int
+    pitch: int
+    diffusion: kdb.Box
+    ring_outer: kdb.Box
+    ring_inner: kdb.Box
+    gate_strap: kdb.Box
+    source_strap: kdb.Box
+    drain_pin: kdb.Box
+    ring_pin: kdb.Box
+    poly_contacts: int
+    stripes: list = field(default_factory=list)
+    layout: kdb.Layout = None
+
+    def terminal_stripes(self, terminal):
+        return [box for index, box in enumerate(self.stripes) if stripe_terminal(index) == terminal]
+
+
+def stripe_terminal(index):
+    return "S" if index % 2 == 0 else "D"
+
+
+def _snap_down(value, grid):
+    return (value // grid) * grid
+
+
+def check_request(device, l, unit_width, fingers, gate, kit):
+    """Raise DrawError for any request the drawer refuses, before anything is drawn."""
+    try:
+        tech = techfile.load(kit)
+    except techfile.TechError as error:
+        raise DrawError(str(error)) from None
+    if device not in tech.devices:
+        raise DrawError(f"unknown device {device!r}; {kit} has {', '.join(sorted(tech.devices))}")
+    spec = tech.devices[device]
+    if gate not in GATE_STYLES:
+        raise DrawError(f"gate must be one of {', '.join(GATE_STYLES)}, not {gate!r}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+        raise DrawError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    grid = tech.nm(tech.grid)
+    for name, value in (("l", l), ("unit_width", unit_width)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DrawError(f"{name} must be a length in um, not {value!r}")
+        if abs(value / tech.dbu - round(value / tech.dbu / grid) * grid) > 1e-6:
+            raise DrawError(f"{name} = {value} um is off the {tech.grid} um grid")
+    if tech.nm(l) < tech.nm(spec["l_min"]):
+        raise DrawError(
+            f"{device}: L = {l} um is under the device minimum {spec['l_min']} um ({spec['l_rule']})"
+        )
+    if tech.nm(unit_width) < tech.rule("difftap.2"):
+        raise DrawError(
+            f"{device}: unit width {unit_width} um is under {tech.rules['difftap.2']} um (difftap.2)"
+        )
+    return tech, spec
+
+
+def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=None, name=None, ports=True):
+    """Draw a multi-finger MOS primitive and return its klayout.db cell.
+
+    Fingers alternate source and drain, source first; with an even finger count
+    the source is at both ends. The gate poly bar is at the bottom, and with
+    gate="both_sides" a second bar at the top is fed from metal1 rails at both
+    ends. Source leaves at the top on a metal1 strap, drain on a metal2 strap
+    just below it. The body is a tap ring.
+    """
+    tech, spec = check_request(device, l, unit_width, fingers, gate, kit)
+    if layout is None:
+        layout = kdb.Layout()
+        layout.dbu = tech.dbu
+    if name is None:
+        name = cell_name(device, l, unit_width, fingers, gate)
+    cell = layout.create_cell(name)
+    primitive = _draw(tech, spec, device, cell, tech.nm(l), tech.nm(unit_width), fingers, gate, ports)
+    # the record holds the layout, so that a cell returned alone stays valid
+    primitive.layout = layout
+    _primitives[(id(layout), cell.cell_index())] = primitive
+    return cell
+
+
+_primitives = {}
+
+
+def described(cell):
+    """The Primitive record of a cell that draw() made."""
+    return _primitives[(id(cell.layout()), cell.cell_index())]
+
+
+def cell_name(device, l, unit_width, fingers, gate="one_side"):
+    def text(value):
+        return f"{value:g}".replace(".", "p")
+
+    side = "" if gate == "one_side" else "_2g"
+    return f"liens_{device}_l{text(l)}_w{text(unit_width)}_nf{fingers}{side}"
+
+
+def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
+    layout = cell.layout()
+    grid = tech.nm(tech.grid)
+    r = tech.rule
+    layer = {key: layout.layer(*pair) for key, pair in tech.layers.items()}
+
+    def box(name, x1, y1, x2, y2):
+        cell.shapes(layer[name]).insert(kdb.Box(x1, y1, x2, y2))
+        return kdb.Box(x1, y1, x2, y2)
+
+    contact = r("licon.1")
+    mcon = r("ct.1")
+    stripe = contact + 2 * r("licon.11")
+    pitch = l + stripe
+    diff_right = fingers * pitch + stripe
+    source_half = contact // 2 + r("m1.4")
+    drain_half = r("via.1a") // 2 + r("via.4a")
+
+    # diffusion
+    diffusion = box("diff", 0, 0, diff_right, width)
+
+    # contact columns
+    enclosure = r("licon.5c")
+    count = max(1, (width - 2 * enclosure + r("licon.2")) // (contact + r("licon.2")))
+    column = count * contact + (count - 1) * r("licon.2")
+    column_bottom = enclosure + _snap_down((width - 2 * enclosure - column) // 2, grid)
+    li_bottom = column_bottom - r("li.5")
+    li_top = column_bottom + column + r("li.5")
+    mcon_count = max(1, (li_top - li_bottom + r("ct.2")) // (mcon + r("ct.2")))
+    mcon_column = mcon_count * mcon + (mcon_count - 1) * r("ct.2")
+    mcon_bottom = li_bottom + _snap_down((li_top - li_bottom - mcon_column) // 2, grid)
+    met1_bottom = min(mcon_bottom - r("m1.5"), li_bottom)
+
+    # drain via row and straps above the diffusion
+    via = r("via.1a")
+    via_bottom = max(width, li_top) + r("via.5a")
+    drain_top = via_bottom + via + r("via.5a")
+    drain_strap = (via_bottom - r("m2.5"), via_bottom + via + r("m2.5"))
+    source_bottom = drain_top + r("m1.2")
+    source_top = source_bottom + tech.margin("strap_width")
+
+    stripes = []
+    for index in range(fingers + 1):
+        x0 = index * pitch
+        centre = x0 + stripe // 2
+        terminal = stripe_terminal(index)
+        for k in range(count):
+            y = column_bottom + k * (contact + r("licon.2"))
+            box("licon", centre - contact // 2, y, centre + contact // 2, y + contact)
+        box("li", centre - contact // 2, li_bottom, centre + contact // 2, li_top)
+        for k in range(mcon_count):
+            y = mcon_bottom + k * (mcon + r("ct.2"))
+            box("mcon", centre - mcon // 2, y, centre + mcon // 2, y + mcon)
+        if terminal == "S":
+            stripes.append(box("met1", centre - source_half, met1_bottom, centre + source_half, source_top))
+        else:
+            stripes.append(box("met1", centre - drain_half, met1_bottom, centre + drain_half, drain_top))
+            box("via1", centre - via // 2, via_bottom, centre + via // 2, via_bottom + via)
+
+    drain_centres = [index * pitch + stripe // 2 for index in range(fingers + 1) if index % 2 == 1]
+    box(
+        "met2",
+        drain_centres[0] - via // 2 - r("m2.5"),
+        drain_strap[0],
+        drain_centres[-1] + via // 2 + r("m2.5"),
+        drain_strap[1],
+    )
+    source_strap = box("met1", stripes[0].left, source_bottom, stripes[-1 if fingers % 2 == 0 else -2].right, source_top)
+
+    # bottom gate bar, contacted once per finger
+    to_diffusion = r("licon.14")
+    if spec["polarity"] == "p":
+        to_diffusion = max(to_diffusion, r("licon.9") + r("psdm.5a"))
+    poly_contact_top = min(-to_diffusion, li_bottom - r("li.3"), met1_bottom - r("m1.2") - r("m1.4"))
+    poly_contact_bottom = poly_contact_top - contact
+    bar_top = poly_contact_top + r("licon.8")
+    bar_bottom = poly_contact_bottom - r("licon.8")
+    gate_centres = [index * pitch + stripe + l // 2 for index in range(fingers)]
+    contact_left = gate_centres[0] - contact // 2
+    contact_right = gate_centres[-1] + contact // 2
+    for centre in gate_centres:
+        box("licon", centre - contact // 2, poly_contact_bottom, centre + contact // 2, poly_contact_top)
+        box("mcon", centre - mcon // 2, poly_contact_bottom, centre + mcon // 2, poly_contact_top)
+    poly_contacts = len(gate_centres)
+    bar_left = min(contact_left - r("licon.8a"), stripe)
+    bar_right = max(contact_right + r("licon.8a"), diff_right - stripe)
+    strap_top = poly_contact_top + r("m1.4")
+    strap_bottom = min(poly_contact_bottom - r("m1.4"), strap_top - tech.margin("strap_width"))
+    strap_left = contact_left - r("m1.5")
+    strap_right = contact_right + r("m1.5")
+    npc = tech.margin("npc_enclosure")
+    box("npc", contact_left - npc, poly_contact_bottom - npc, contact_right + npc, poly_contact_top + npc)
+    box("li", contact_left - r("li.5"), poly_contact_bottom, contact_right + r("li.5"), poly_contact_top)
+
+    if gate == "one_side":
+        poly_top = width + r("poly.8")
+    else:
+        # top bar, contacted beyond both ends of the diffusion
+        gap = -bar_top
+        top_bar_bottom = width + gap
+        top_contact_bottom = top_bar_bottom + r("licon.8")
+        top_contact_top = top_contact_bottom + contact
+        top_bar_top = top_contact_top + r("licon.8")
+        end_gap = to_diffusion + r("li.3") - r("li.5") + (stripe - contact) // 2
+        end_gap = _snap_down(end_gap + grid - 1, grid)
+        pads = (-end_gap - contact, diff_right + end_gap)
+        rail_half = contact // 2 + r("m1.4")
+        for pad in pads:
+            box("licon", pad, top_contact_bottom, pad + contact, top_contact_top)
+            box("mcon", pad, top_contact_bottom, pad + contact, top_contact_top)
+            box("li", pad - r("li.5"), top_contact_bottom, pad + contact + r("li.5"), top_contact_top)
+            box("npc", pad - npc, top_contact_bottom - npc, pad + contact + npc, top_contact_top + npc)
+            centre = pad + contact // 2
+            box("met1", centre - rail_half, strap_bottom, centre + rail_half, top_contact_top + r("m1.5"))
+            poly_contacts += 1
+        box("poly", pads[0] - r("licon.8a"), top_bar_bottom, pads[1] + contact + r("licon.8a"), top_bar_top)
+        strap_left = min(strap_left, pads[0] + contact // 2 - rail_half)
+        strap_right = max(strap_right, pads[1] + contact // 2 + rail_half)
+        poly_top = top_bar_bottom
+
+    box("poly", bar_left, bar_bottom, bar_right, bar_top)
+    for centre in gate_centres:
+        box("poly", centre - l // 2, bar_top, centre + l // 2, poly_top)
+    gate_strap = box("met1", strap_left, strap_bottom, strap_right, strap_top)
+
+    # tap ring around every shape drawn so far
+    extent = kdb.Region(cell.begin_shapes_rec(layer["met1"])).bbox()
+    for name in ("poly", "li", "met2", "npc", "diff"):
+        extent += kdb.Region(cell.begin_shapes_rec(layer[name])).bbox()
+    inner = extent.enlarged(tech.margin("ring_clearance"), tech.margin("ring_clearance"))
+    inner = kdb.Box(
+        _snap_down(inner.left, grid), _snap_down(inner.bottom, grid),
+        -_snap_down(-inner.right, grid), -_snap_down(-inner.top, grid),
+    )
+    ring_width = contact + 2 * r("licon.5c")
+    outer = inner.enlarged(ring_width, ring_width)
+    _ring(tech, box, inner, outer)
+    ring_pin = kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom)
+
+    # implants, wells and device markers
+    implant = r("nsd.5a")
+    interior = inner.enlarged(-implant, -implant)
+    ring_implant = kdb.Region(outer.enlarged(implant, implant)) - kdb.Region(interior)
+    if spec["polarity"] == "n":
+        box("nsdm", interior.left, interior.bottom, interior.right, interior.top)
+        cell.shapes(layer["psdm"]).insert(ring_implant)
+    else:
+        box("psdm", interior.left, interior.bottom, interior.right, interior.top)
+        cell.shapes(layer["nsdm"]).insert(ring_implant)
+        well = outer.enlarged(tech.margin("well_enclosure"), tech.margin("well_enclosure"))
+        box("nwell", well.left, well.bottom, well.right, well.top)
+    marker = diffusion.enlarged(r("lvtn.4b"), r("lvtn.4b"))
+    for name in spec["layers"]:
+        if name == "hvi":
+            well = outer.enlarged(tech.margin("well_enclosure"), tech.margin("well_enclosure"))
+            box("hvi", well.left, well.bottom, well.right, well.top)
+        else:
+            box(name, marker.left, marker.bottom, marker.right, marker.top)
+
+    middle_drain = stripes[2 * ((fingers + 1) // 4) + 1] if fingers > 1 else stripes[1]
+    drain_pin = kdb.Box(middle_drain.left, max(middle_drain.bottom, 0), middle_drain.right, middle_drain.top)
+    if ports:
+        label(cell, tech, "G", gate_strap)
+        label(cell, tech, "D", drain_pin)
+        label(cell, tech, "S", source_strap)
+        label(cell, tech, "B", ring_pin)
+
+    return Primitive(
+        device=device, model=spec["model"], l=l, unit_width=width, fingers=fingers, gate=gate,
+        stripe_width=stripe, pitch=pitch, diffusion=diffusion, ring_outer=outer, ring_inner=inner,
+        gate_strap=gate_strap, source_strap=source_strap, drain_pin=drain_pin, ring_pin=ring_pin,
+        poly_contacts=poly_contacts, stripes=stripes,
+    )
+
+
+def _ring(tech, box, inner, outer):
+    r = tech.rule
+    contact = r("licon.1")
+    mcon = r("ct.1")
+    sides = (
+        kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        kdb.Box(outer.left, inner.top, outer.right, outer.top),
+        kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+        kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
+    )
+    for side in sides:
+        box("tap", side.left, side.bottom, side.right, side.top)
+    half = (outer.left - inner.left) // 2
+    li_half = contact // 2
+    m1_half = contact // 2 + r("m1.4")
+    centre = kdb.Box(inner.left + half, inner.bottom + half, inner.right - half, inner.top - half)
+    for x1, y1, x2, y2 in (
+        (centre.left, centre.bottom, centre.right, centre.bottom),
+        (centre.left, centre.top, centre.right, centre.top),
+        (centre.left, centre.bottom, centre.left, centre.top),
+        (centre.right, centre.bottom, centre.right, centre.top),
+    ):
+        box("li", x1 - li_half, y1 - li_half, x2 + li_half, y2 + li_half)
+        box("met1", x1 - m1_half, y1 - m1_half, x2 + m1_half, y2 + m1_half)
+
+    # Contacts stay out of the corner squares and count from the inner lower
+    # left corner, so that two rings drawn on one shared side place theirs alike.
+    for size, space, name in ((contact, r("licon.2"), "licon"), (mcon, r("ct.2"), "mcon")):
+        runs = (
+            (True, centre.bottom, inner.left, inner.right),
+            (True, centre.top, inner.left, inner.right),
+            (False, centre.left, inner.bottom, inner.top),
+            (False, centre.right, inner.bottom, inner.top),
+        )
+        for along_x, across, start, stop in runs:
+            position = start + r("licon.7")
+            while position + size <= stop - r("licon.7"):
+                if along_x:
+                    box(name, position, across - size // 2, position + size, across + size // 2)
+                else:
+                    box(name, across - size // 2, position, across + size // 2, position + size)
+                position += size + space
+
+
+def label(cell, tech, text, pin):
+    layout = cell.layout()
+    pin_layer = layout.layer(*tech.layers["met1_pin"])
+    cell.shapes(pin_layer).insert(pin)
+    cell.shapes(pin_layer).insert(kdb.Text(text, kdb.Trans(pin.center().x, pin.center().y)))

@@ -1,0 +1,51 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+TECH_DIR = Path(__file__).parent
+
+
+class TechError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Tech:
+    kit: str
+    dbu: float
+    grid: float
+    layers: dict
+    rules: dict
+    margins: dict
+    devices: dict
+
+    def nm(self, value):
+        """A length in um as a whole number of database units."""
+        return int(round(value / self.dbu))
+
+    def rule(self, name):
+        return self.nm(self.rules[name])
+
+    def margin(self, name):
+        return self.nm(self.margins[name])
+
+
+def kits():
+    return sorted(path.stem for path in TECH_DIR.glob("*.toml"))
+
+
+def load(kit="sky130"):
+    path = TECH_DIR / f"{kit}.toml"
+    if not path.is_file():
+        raise TechError(f"unknown kit {kit!r}; LIENS knows {', '.join(kits())}")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    return Tech(
+        kit=data["kit"],
+        dbu=data["dbu"],
+        grid=data["grid"],
+        layers={name: tuple(pair) for name, pair in data["layers"].items()},
+        rules=data["rules"],
+        margins=data["margins"],
+        devices=data["device"],
+    )

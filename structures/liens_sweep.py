@@ -1,0 +1,15 @@
+from pathlib import Path
+
+from liens import structures, study
+
+
+def main():
+    folder = Path(__file__).parent
+    for device in study.DEVICES:
+        path = folder / f"{study.sweep_name(device)}.spice"
+        path.write_text(structures.sweep_netlist(device))
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
