@@ -309,6 +309,16 @@ S1. Rows storing 0 draw charge from RBL
    drawn to match. The column bench adds an operation with every X high
    directly after the rows that do not count have been rewritten from 1
    to 0.
+:Run: ``sh benches/review/run.sh charge_share CORNER`` simulates 16
+   schematic-level read stacks on 190 fF with ideal precharge, all ones
+   written and then all zeros, and two operations of every row. In the
+   first operation RBL falls by 22.7 mV at tt, 22.1 mV at ss (-40 C,
+   1.14 V) and 19.4 mV at ff (-40 C, 1.26 V), sampled 0.3 ns after RWL
+   falls. With the upper device gated by Q and the lower by RWL the same
+   operation moves RBL by less than 1.4 mV at each of the three corners.
+   The long device stays at RBL, since the same stack with the long device
+   below moves RBL by 21 to 28 mV at tt and ff. The case holds for the
+   plan.
 :State: Not built yet, and on the pending list.
 
 S2. Decisions bench skips count = T
@@ -341,4 +351,10 @@ S3. Decisions never checked with mismatch
    together against the half step for a stated yield. Mismatch samples of
    the whole column at T = 15 with counts 15 and 16 confirm the budget, and
    the stacks and the comparator are sized to meet it.
+:Run: ``sh benches/review/run.sh read_mismatch tt_mm`` draws 40 read stacks
+   with the kit's mismatch switch on and ngspice seed 1, each at RBL = vdd
+   with both gates high. Their current is 13.8 uA with a sigma of 4.0 %,
+   more than the 3 % estimated. Sixteen stacks then spread a 0.5 V swing by
+   about 5 mV sigma, and fifteen reference stacks add as much on RBLR. The
+   case holds for the plan.
 :State: Not built yet, and on the pending list.

@@ -52,30 +52,29 @@ def magicrc():
     return path
 
 
-def script(gds, top, output):
-    return f"""\
-crashbackups stop
-gds read {gds}
-load {top}
-select top cell
-extract path .
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 1
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice rthresh 0
-ext2spice extresist on
-ext2spice -o {output}
-quit -noprompt
-"""
+def script(gds, top, output, resistance=True):
+    steps = [
+        "crashbackups stop",
+        f"gds read {gds}",
+        f"load {top}",
+        "select top cell",
+        "extract path .",
+        "extract all",
+    ]
+    if resistance:
+        steps += ["ext2sim labels on", "ext2sim", "extresist tolerance 1", "extresist all"]
+    steps += ["ext2spice lvs", "ext2spice cthresh 0", "ext2spice rthresh 0"]
+    if resistance:
+        steps.append("ext2spice extresist on")
+    steps += [f"ext2spice -o {output}", "quit -noprompt"]
+    return "\n".join(steps) + "\n"
 
 
-def extract(gds, top, folder, ports=("G", "D", "S", "B"), gate_ports=("G",), magic="magic"):
-    """Extract a GDS with Magic into folder/TOP.spice and return the parsed netlist."""
+def extract(gds, top, folder, ports=("G", "D", "S", "B"), gate_ports=("G",), magic="magic", resistance=True):
+    """Extract a GDS with Magic into folder/TOP.spice and return the parsed netlist.
+
+    Without resistance every net is one node, and the gate-resistor check is left out.
+    """
     gds = Path(gds).resolve()
     folder = Path(folder)
     if shutil.which(magic) is None:
@@ -87,7 +86,7 @@ def extract(gds, top, folder, ports=("G", "D", "S", "B"), gate_ports=("G",), mag
     output = folder / f"{top}.spice"
     if output.exists():
         output.unlink()
-    (folder / "extract.tcl").write_text(script(gds, top, output.name))
+    (folder / "extract.tcl").write_text(script(gds, top, output.name, resistance))
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"]
     try:
         run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
@@ -104,7 +103,7 @@ def extract(gds, top, folder, ports=("G", "D", "S", "B"), gate_ports=("G",), mag
         raise ExtractError(f"magic wrote no netlist for {top}; see {folder / 'magic.out'}")
     netlist = parse(output.read_text(), top)
     netlist.path = output
-    judge(netlist, ports, gate_ports)
+    judge(netlist, ports, gate_ports if resistance else ())
     return netlist
 
 

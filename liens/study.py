@@ -28,6 +28,7 @@ def extract_point(device, width, folder):
     gds = folder / f"{cell.name}.gds"
     cell.layout().write(str(gds))
     netlist = extract.extract(gds, cell.name, folder)
+    lumped = extract.extract(gds, cell.name, folder / "lumped", resistance=False)
     widths = sorted({round(item.params["w"], 4) for item in netlist.devices})
     lengths = sorted({round(item.params["l"], 4) for item in netlist.devices})
     if len(widths) != 1 or len(lengths) != 1:
@@ -39,7 +40,8 @@ def extract_point(device, width, folder):
         "l_um": lengths[0],
         "fingers": len(netlist.devices),
         "rg_ohm": round(extract.gate_resistance(netlist), 3),
-        "gate_wiring_ff": round(extract.net_capacitance(netlist, "G") * 1e15, 4),
+        "gate_wiring_ff": round(extract.net_capacitance(lumped, "G") * 1e15, 4),
+        "gate_wiring_rc_ff": round(extract.net_capacitance(netlist, "G") * 1e15, 4),
     }
 
 
@@ -69,11 +71,11 @@ def run_extraction(devices, folder, jobs):
 
 
 def table(rows):
-    head = f"{'device':8} {'W um':>6} {'L um':>6} {'Nf':>3} {'Rg ohm':>8} {'Cwire fF':>9}"
+    head = f"{'device':8} {'W um':>6} {'L um':>6} {'Nf':>3} {'Rg ohm':>8} {'Cwire fF':>9} {'Cwire rc fF':>12}"
     lines = [head]
     for row in rows:
         lines.append(
             f"{row['device']:8} {row['unit_width_um']:6.2f} {row['l_um']:6.2f} {row['fingers']:3d}"
-            f" {row['rg_ohm']:8.2f} {row['gate_wiring_ff']:9.3f}"
+            f" {row['rg_ohm']:8.2f} {row['gate_wiring_ff']:9.3f} {row['gate_wiring_rc_ff']:12.3f}"
         )
     return "\n".join(lines) + "\n"

@@ -12,12 +12,17 @@ from liens.extract import ExtractError
 REQUESTS = [("nlvt", 0.15, 1.2, 4), ("plvt", 0.35, 2.0, 4), ("nnvt", 0.5, 1.5, 2)]
 
 
-def kit_resistance():
-    """Poly sheet resistance and one poly contact, in ohm, from the kit's Magic extract section."""
+def kit_extract_value(pattern):
+    """One number of the extract section of the kit's Magic technology file."""
     text = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech").read_text()
-    sheet = re.search(r"^\s*resist \(allpolynonres\)/active\s+(\d+)", text, re.M)
-    contact = re.search(r"^\s*contact pc,xpc\s+(\d+)", text, re.M)
-    return int(sheet.group(1)) / 1000, int(contact.group(1)) / 1000
+    match = re.search(r"^\s*" + pattern + r"\s+([0-9.]+)", text, re.M)
+    assert match, pattern
+    return float(match.group(1))
+
+
+def kit_resistance():
+    """Poly sheet resistance and one poly contact, in ohm."""
+    return kit_extract_value(r"resist \(allpolynonres\)/active") / 1000, kit_extract_value(r"contact pc,xpc") / 1000
 
 
 def base(net):
@@ -144,7 +149,7 @@ C0 G B 1f
 def test_gate_resistance_of_a_known_network():
     netlist = extract.parse(NETLIST.format(resistors="R0 G G.t0 100\nR1 G.t1 G 300"), "top")
     assert extract.gate_resistance(netlist) == pytest.approx(75.0)
-    assert extract.net_capacitance(netlist, "G") == pytest.approx(1e-15)
+    assert extract.net_capacitance(netlist, "G") * 1e15 == pytest.approx(1.0)
 
 
 def test_gate_net_without_resistor_fails():
@@ -172,3 +177,46 @@ def test_garbled_value_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(ExtractError, match="no subcircuit top"):
         extract.parse(".subckt other G D S B\n.ends\n", "top")
+
+
+def lumped_gate_wiring(tmp_path, device, l, width, fingers):
+    cell = primitives.draw(device, l, width, fingers)
+    netlist = extract.extract(write_cell(tmp_path, cell), cell.name, tmp_path, resistance=False)
+    assert not netlist.resistors
+    return primitives.described(cell), cell, netlist
+
+
+def test_gate_wiring_against_hand_calculation(tmp_path):
+    record, cell, netlist = lumped_gate_wiring(tmp_path, "nlvt", 0.15, 1.2, 16)
+    tech = techfile.load()
+    layout = cell.layout()
+
+    def region(name):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layers[name]))).merged()
+
+    # poly outside the channel and the gate strap where no poly lies under it, each with
+    # its area and fringe capacitance to substrate from the kit's Magic extract section
+    poly = region("poly")
+    field_poly = poly - region("diff")
+    strap = region("met1").interacting(kdb.Region(record.gate_strap))
+    open_strap = strap - poly
+    dbu = tech.dbu
+    poly_area, poly_fringe = (kit_extract_value(rf"default{kind}\s+\*poly active") for kind in ("areacap", "perimeter"))
+    metal_area, metal_fringe = (kit_extract_value(rf"default{kind}\s+allm1 metal1") for kind in ("areacap", "perimeter"))
+    hand_af = (
+        poly_area * field_poly.area() * dbu**2 + poly_fringe * field_poly.perimeter() * dbu
+        + metal_area * open_strap.area() * dbu**2 + metal_fringe * strap.perimeter() * dbu
+    )
+    to_body_af = sum(value for _, a, b, value in netlist.capacitors if {a, b} == {"G", "B"}) * 1e18
+    assert to_body_af == pytest.approx(hand_af, rel=0.2)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: Magic 8.3.629 extresist adds its node capacitance on top of the lumped capacitance "
+    "of the net, and on the gate it counts poly over the channel, so the RC netlist carries more"))
+def test_resistive_netlist_keeps_the_gate_wiring(extracted, tmp_path):
+    _, netlist = extracted("nlvt", 0.15, 4.0, 4)
+    _, _, lumped = lumped_gate_wiring(tmp_path, "nlvt", 0.15, 4.0, 4)
+    resistive_ff = extract.net_capacitance(netlist, "G") * 1e15
+    lumped_ff = extract.net_capacitance(lumped, "G") * 1e15
+    assert resistive_ff == pytest.approx(lumped_ff, rel=0.05)

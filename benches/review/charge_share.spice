@@ -27,7 +27,7 @@ vsupply vdd 0 {vdd}
 vq q 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 
 * two operations, RWL 50 % to 50 % lasts teval
-vprecharge precharge 0 pulse({vdd} 0 2n 20p 20p 1.2n 3n)
+vprecharge precharge 0 pulse({vdd} 0 2n 20p 20p 1.5n 3n)
 vrwl rwl 0 pulse(0 {vdd} 2.1n 30p 30p {teval-30p} 3n)
 .model precharge_switch sw vt={vdd/2} vh=0.05 ron=100 roff=1e15
 
@@ -52,23 +52,29 @@ xread_flipped read_flipped vdd vdd read_row upper_length=0.15 lower_length=1
 
 .control
 set num_threads=1
-tran 2p 6.3n
+tran 2p 6.6n
 let high = 0.95*v(vdd)[0]
+let half = 0.5*v(vdd)[0]
+meas tran fall1 when v(rwl)=$&half fall=1
+meas tran fall2 when v(rwl)=$&half fall=2
+let sample1 = fall1 + 0.3n
+let sample2 = fall2 + 0.3n
 
-* drop with RWL still high, and after RWL is low again
+* RBL is sampled with RWL still high and 0.3 ns after RWL falls
 foreach form planned fixed fixed_flipped
   meas tran start1_{$form} find v(rbl_{$form}) at=2.05n
   meas tran high1_{$form} find v(rbl_{$form}) when v(rwl)=$&high fall=1
-  meas tran node1_{$form} find v(x{$form}.x1.node) when v(rwl)=$&high fall=1
-  meas tran low1_{$form} find v(rbl_{$form}) at=3.15n
+  meas tran low1_{$form} find v(rbl_{$form}) at=$&sample1
+  meas tran node_high1_{$form} find v(x{$form}.x1.node) when v(rwl)=$&high fall=1
+  meas tran node_min1_{$form} min v(x{$form}.x1.node) from=2.05n to=$&sample1
   meas tran start2_{$form} find v(rbl_{$form}) at=5.05n
   meas tran high2_{$form} find v(rbl_{$form}) when v(rwl)=$&high fall=2
-  meas tran low2_{$form} find v(rbl_{$form}) at=6.15n
+  meas tran low2_{$form} find v(rbl_{$form}) at=$&sample2
   let drop_high1_{$form}_mv = (start1_{$form} - high1_{$form})*1e3
   let drop_low1_{$form}_mv = (start1_{$form} - low1_{$form})*1e3
   let drop_high2_{$form}_mv = (start2_{$form} - high2_{$form})*1e3
   let drop_low2_{$form}_mv = (start2_{$form} - low2_{$form})*1e3
-  print drop_high1_{$form}_mv drop_low1_{$form}_mv drop_high2_{$form}_mv drop_low2_{$form}_mv node1_{$form}
+  print drop_high1_{$form}_mv drop_low1_{$form}_mv drop_high2_{$form}_mv drop_low2_{$form}_mv
 end
 
 let read_planned_ua = -i(vread_planned)[0]*1e6

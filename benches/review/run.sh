@@ -14,12 +14,13 @@ case $corner in
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 
-run=/tmp/issue6/${deck}_$corner
+run=$here/../../build/review/${deck}_$corner
 mkdir -p "$run"
 cp "$here/$deck.spice" "$here/read_stack.spice" "$run/"
 cat > "$run/corner.spice" <<END
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $section
 .temp $temperature
+.option seed=1
 .param vdd=$vdd teval=$teval
 END
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$run/.spiceinit"

@@ -31,6 +31,7 @@ The machine carries Magic, ngspice, KLayout and the sky130A kit under `$PDK_ROOT
 | `structures/` | schematic netlists of the test structures, written by `structures/liens_sweep.py` (`make netlists`) |
 | `signoff/` | sign-off configuration, copies of the locked limits files, and `pending` |
 | `doc/` | the design review table |
+| `benches/review/` | schematic-level decks that test the cases of the second design review, run by `run.sh DECK CORNER` into `build/review` |
 | `tests/` | pytest suites |
 
 Everything under `build/` is generated. GDS, extracted netlists and logs are never committed.
@@ -59,6 +60,16 @@ Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic rea
 `liens.extract.extract(gds, top, folder)` runs `magic -dnull -noconsole` with the kit's magicrc in the given folder. It extracts with `extract all`, adds resistance with `extresist`, and writes the netlist with `ext2spice` at cthresh 0 and rthresh 0. A missing magic binary or GDS, a GDS that Magic cannot read, a netlist without a device, a missing port, and a gate net with no resistor to a gate each raise `ExtractError`. `gate_resistance` gives the resistance from the G port to all gate terminals tied together, and `net_capacitance` the wiring capacitance of a net.
 
 Magic ties each finger's gate at its middle, so one finger adds Rsh_poly (extension + Wu/2) / L and one poly contact.
+
+`make study` extracts each point twice. The run with resistance gives Rg. The run without it gives the gate wiring capacitance, because Magic 8.3.629 miscounts capacitance on nets that `extresist` splits, as the next section says.
+
+## Known misses
+
+| test | what fails | what follows |
+|---|---|---|
+| `tests/test_extract.py::test_resistive_netlist_keeps_the_gate_wiring` | `extresist` in Magic 8.3.629 writes a capacitance to substrate for every node it makes, on top of the lumped capacitance of the whole net, and on the gate it counts the poly over the channel as wiring. In the two extractions that `make study` makes of liens_nlvt_l0p15_w10_nf16, the gate net has 7.2 fF to the body with `extresist` and 2.3 fF without it. | The resistive netlist overstates Cgb, by an amount that grows with unit width. The gate wiring figure of the study comes from the extraction without resistance. The finger study must take this into account before it fits Cp. |
+
+The test stays in as an expected failure (strict), so CI passes while the miss stands and fails once Magic is mended.
 
 ## Test structures
 
