@@ -15,6 +15,8 @@ Each command sets up a fresh machine of the project's kind first: Debian package
 
 `make check` is the test command, and `.ci/run` calls it.
 
+On a clean clone with an empty HOME, `.ci/run` took 38 s on two cores (`taskset -c 0,1`), set-up of the virtual environment included, and `make study` then took 5 s on eight cores.
+
 ## Tools
 
 The machine carries Magic, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges DRC, LVS, extraction and the specification rows. Its verdict is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. Every Python package that the project imports (numpy, scipy, klayout, spicelib, matplotlib, pytest) is installed from PyPI under its own name.
