@@ -262,8 +262,9 @@ R12. CI time over 60 minutes on 2 cores
    bench lengths are trimmed. CI is timed once under ``taskset -c 0,1``.
 :Covered by: The wall time in the CI log, and the recorded 2-core timing.
 :State: Open. The deck with one process per device and the study benches
-   come with the finger study. The 2-core timing is recorded in the README
-   once it has been made.
+   come with the finger study. At this stage, with no ngspice bench in CI,
+   ``.ci/run`` took 38 s on two cores from a clean clone, as the README
+   records. The timing is made again whenever benches are added.
 
 Second review
 -------------
