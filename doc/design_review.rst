@@ -270,8 +270,11 @@ Second review
 -------------
 
 Three further cases were filed from a reading of the architecture alone,
-with no simulation. The figures given with them are estimates from the
-values of the architecture. Each case gives a rule that the column must follow.
+with no simulation, and their figures are estimates from the values of the
+architecture. S1 and S3 were then simulated at schematic level with the
+decks in ``benches/review``, as their Run fields say, and both hold. S2
+needs the timing block and the column bench, which are not built yet. Each
+case gives a rule that the column must follow.
 
 .. list-table::
    :header-rows: 1
