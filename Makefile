@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 READY := $(VENV)/.installed
 DEVICES := nlvt plvt nnvt
 
-.PHONY: setup study gds netlists test signoff check
+.PHONY: setup study gds netlists test pending signoff check
 
 setup: $(READY)
 
@@ -23,10 +23,14 @@ netlists: $(READY)
 test: $(READY)
 	$(PYTHON) -m pytest -q
 
-signoff: gds
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# The pending list is printed before the run, so that the verdict stays the last line.
+signoff: gds pending
+	@command -v signoff >/dev/null || { echo "make signoff: the sign-off command signoff is not on PATH" >&2; exit 1; }
 	signoff lock
 	signoff run signoff/liens_devices.toml
 
 check: test signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending

@@ -1,4 +1,5 @@
 import argparse
+import sys
 from pathlib import Path
 
 from liens import structures, study
@@ -7,11 +8,17 @@ from liens import structures, study
 def main():
     parser = argparse.ArgumentParser(description="write the GDS of the finger-study test structures")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
-    parser.add_argument("devices", nargs="*", default=list(study.DEVICES))
+    parser.add_argument("devices", nargs="*", metavar="device",
+                        help=f"each of {', '.join(study.DEVICES)} (default: all)")
     args = parser.parse_args()
+    unknown = [device for device in args.devices if device not in study.DEVICES]
+    if unknown:
+        parser.error(f"unknown device {', '.join(unknown)}; the study has {', '.join(study.DEVICES)}")
     folder = Path(args.out)
+    if folder.exists() and not folder.is_dir():
+        parser.error(f"--out {folder} is a file, not a folder")
     folder.mkdir(parents=True, exist_ok=True)
-    for device in args.devices:
+    for device in dict.fromkeys(args.devices or study.DEVICES):
         layout, top = structures.sweep_layout(device)
         path = folder / f"{top.name}.gds"
         layout.write(str(path))
@@ -19,4 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

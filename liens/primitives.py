@@ -1,11 +1,15 @@
 import math
+import numbers
+import re
 from dataclasses import dataclass, field
+from decimal import Decimal
 
 import klayout.db as kdb
 
 from liens import tech as techfile
 
 GATE_STYLES = ("one_side", "both_sides")
+CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class DrawError(ValueError):
@@ -48,33 +52,62 @@ def _snap_down(value, grid):
 
 
 def check_request(device, l, unit_width, fingers, gate, kit):
-    """Raise DrawError for any request the drawer refuses, before anything is drawn."""
+    """Raise DrawError for any request the drawer refuses, before anything is drawn.
+
+    Return the kit, the device table, L and unit width in database units and
+    the finger count, all as plain Python numbers.
+    """
     try:
         tech = techfile.load(kit)
     except techfile.TechError as error:
         raise DrawError(str(error)) from None
-    if device not in tech.devices:
+    if not isinstance(device, str) or device not in tech.devices:
         raise DrawError(f"unknown device {device!r}; {kit} has {', '.join(sorted(tech.devices))}")
     spec = tech.devices[device]
     if gate not in GATE_STYLES:
         raise DrawError(f"gate must be one of {', '.join(GATE_STYLES)}, not {gate!r}")
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+    if not isinstance(fingers, numbers.Integral) or isinstance(fingers, bool) or fingers < 1:
         raise DrawError(f"fingers must be a whole number of at least 1, not {fingers!r}")
-    grid = tech.nm(tech.grid)
-    for name, value in (("l", l), ("unit_width", unit_width)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DrawError(f"{name} must be a length in um, not {value!r}")
-        if abs(value / tech.dbu - round(value / tech.dbu / grid) * grid) > 1e-6:
-            raise DrawError(f"{name} = {value} um is off the {tech.grid} um grid")
-    if tech.nm(l) < tech.nm(spec["l_min"]):
+    fingers = int(fingers)
+    l_units = _grid_point(tech, "l", l)
+    width_units = _grid_point(tech, "unit_width", unit_width)
+
+    # rule minimums
+    if l_units < tech.nm(spec["l_min"]):
         raise DrawError(
             f"{device}: L = {l} um is under the device minimum {spec['l_min']} um ({spec['l_rule']})"
         )
-    if tech.nm(unit_width) < tech.rule("difftap.2"):
+    if width_units < tech.rule("difftap.2"):
         raise DrawError(
             f"{device}: unit width {unit_width} um is under {tech.rules['difftap.2']} um (difftap.2)"
         )
-    return tech, spec
+
+    # model bins
+    for what, value, units, key in (
+        ("L =", l, l_units, "l_range"), ("unit width", unit_width, width_units, "w_range"),
+    ):
+        low, high = spec[key]
+        if not tech.nm(low) <= units <= tech.nm(high):
+            raise DrawError(
+                f"{device}: {what} {value} um is outside {low} to {high} um, "
+                f"the range that the bins of {spec['model']} cover ({key})"
+            )
+    return tech, spec, l_units, width_units, fingers
+
+
+def _grid_point(tech, name, value):
+    """A length in um as a whole number of database units on the drawing grid."""
+    if not isinstance(value, numbers.Real) or isinstance(value, bool) or not math.isfinite(value):
+        raise DrawError(f"{name} must be a length in um, not {value!r}")
+    grid = tech.nm(tech.grid)
+    units = float(value) / tech.dbu
+    point = round(units / grid) * grid
+    # A single-precision request (numpy.float32) lies up to one part in 2**23
+    # off its grid point, so the tolerance scales with the value. One database
+    # unit off the grid is still refused at every size the bins allow.
+    if abs(units - point) > max(1e-6, abs(units) * 2**-23):
+        raise DrawError(f"{name} = {value} um is off the {tech.grid} um grid")
+    return int(point)
 
 
 def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=None, name=None, ports=True):
@@ -86,14 +119,27 @@ def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=N
     ends. Source leaves at the top on a metal1 strap, drain on a metal2 strap
     just below it. The body is a tap ring.
     """
-    tech, spec = check_request(device, l, unit_width, fingers, gate, kit)
+    tech, spec, l, width, fingers = check_request(device, l, unit_width, fingers, gate, kit)
+    if not isinstance(ports, bool):
+        raise DrawError(f"ports must be True or False, not {ports!r}")
     if layout is None:
         layout = kdb.Layout()
         layout.dbu = tech.dbu
+    elif not isinstance(layout, kdb.Layout):
+        raise DrawError(f"layout must be a klayout.db.Layout, not {layout!r}")
+    elif not math.isclose(layout.dbu, tech.dbu):
+        raise DrawError(f"the layout's database unit is {layout.dbu} um, and {kit} is drawn in {tech.dbu} um")
     if name is None:
-        name = cell_name(device, l, unit_width, fingers, gate)
+        name = _name(tech, device, l, width, fingers, gate)
+    elif not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise DrawError(f"cell name {name!r} must be a letter followed by letters, digits or underscores")
+
+    # klayout would rename a second cell of the same name with a "$1" suffix
+    if layout.has_cell(name):
+        raise DrawError(f"the layout already holds {name}; place that cell again or pass another name=")
+
     cell = layout.create_cell(name)
-    primitive = _draw(tech, spec, device, cell, tech.nm(l), tech.nm(unit_width), fingers, gate, ports)
+    primitive = _draw(tech, spec, device, cell, l, width, fingers, gate, ports)
     # the record holds the layout, so that a cell returned alone stays valid
     primitive.layout = layout
     _primitives[(id(layout), cell.cell_index())] = primitive
@@ -105,15 +151,27 @@ _primitives = {}
 
 def described(cell):
     """The Primitive record of a cell that draw() made."""
-    return _primitives[(id(cell.layout()), cell.cell_index())]
+    try:
+        return _primitives[(id(cell.layout()), cell.cell_index())]
+    except KeyError:
+        raise DrawError(f"{cell.name} was not drawn by primitives.draw") from None
 
 
-def cell_name(device, l, unit_width, fingers, gate="one_side"):
-    def text(value):
-        return f"{value:g}".replace(".", "p")
+def cell_name(device, l, unit_width, fingers, gate="one_side", kit="sky130"):
+    """The name that draw() gives a request, refused as draw() would refuse it."""
+    tech, _, l, width, fingers = check_request(device, l, unit_width, fingers, gate, kit)
+    return _name(tech, device, l, width, fingers, gate)
+
+
+def _name(tech, device, l, width, fingers, gate):
+    # Lengths are written from whole database units in fixed point, so that no
+    # name carries an exponent, a sign or a rounded figure.
+    def text(units):
+        value = (Decimal(units) * Decimal(str(tech.dbu))).normalize()
+        return f"{value:f}".replace(".", "p")
 
     side = "" if gate == "one_side" else "_2g"
-    return f"liens_{device}_l{text(l)}_w{text(unit_width)}_nf{fingers}{side}"
+    return f"liens_{device}_l{text(l)}_w{text(width)}_nf{fingers}{side}"
 
 
 def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
@@ -193,13 +251,18 @@ def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
     poly_contact_bottom = poly_contact_top - contact
     bar_top = poly_contact_top + r("licon.8")
     bar_bottom = poly_contact_bottom - r("licon.8")
-    gate_centres = [index * pitch + stripe + l // 2 for index in range(fingers)]
-    contact_left = gate_centres[0] - contact // 2
-    contact_right = gate_centres[-1] + contact // 2
-    for centre in gate_centres:
-        box("licon", centre - contact // 2, poly_contact_bottom, centre + contact // 2, poly_contact_top)
-        box("mcon", centre - mcon // 2, poly_contact_bottom, centre + mcon // 2, poly_contact_top)
-    poly_contacts = len(gate_centres)
+    gate_lefts = [index * pitch + stripe for index in range(fingers)]
+
+    # Each poly contact is centred on its finger and snapped down to the grid,
+    # because an L of an odd number of grid steps puts the centre between two.
+    contact_lefts = [_snap_down(left + (l - contact) // 2, grid) for left in gate_lefts]
+    contact_left = contact_lefts[0]
+    contact_right = contact_lefts[-1] + contact
+    for left in contact_lefts:
+        box("licon", left, poly_contact_bottom, left + contact, poly_contact_top)
+        mcon_left = left + (contact - mcon) // 2
+        box("mcon", mcon_left, poly_contact_bottom, mcon_left + mcon, poly_contact_top)
+    poly_contacts = len(contact_lefts)
     bar_left = min(contact_left - r("licon.8a"), stripe)
     bar_right = max(contact_right + r("licon.8a"), diff_right - stripe)
     strap_top = poly_contact_top + r("m1.4")
@@ -237,8 +300,8 @@ def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
         poly_top = top_bar_bottom
 
     box("poly", bar_left, bar_bottom, bar_right, bar_top)
-    for centre in gate_centres:
-        box("poly", centre - l // 2, bar_top, centre + l // 2, poly_top)
+    for left in gate_lefts:
+        box("poly", left, bar_top, left + l, poly_top)
     gate_strap = box("met1", strap_left, strap_bottom, strap_right, strap_top)
 
     # tap ring around every shape drawn so far

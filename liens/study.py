@@ -13,6 +13,10 @@ def points(device):
     return list(enumerate(UNIT_WIDTHS, start=1))
 
 
+class PointError(RuntimeError):
+    """One point of the study failed; the message names the point."""
+
+
 def sweep_name(device):
     return f"liens_sweep_{device}"
 
@@ -41,14 +45,23 @@ def extract_point(device, width, folder):
         "fingers": len(netlist.devices),
         "rg_ohm": round(extract.gate_resistance(netlist), 3),
         "gate_wiring_ff": round(extract.net_capacitance(lumped, "G") * 1e15, 4),
+        "gate_to_body_ff": round(extract.capacitance_between(lumped, "G", "B") * 1e15, 4),
         "gate_wiring_rc_ff": round(extract.net_capacitance(netlist, "G") * 1e15, 4),
     }
 
 
 def run_extraction(devices, folder, jobs):
-    """Extract every point of the study, one worker a core, printing a line as each ends."""
+    """Extract every point of the study, one worker a core, printing a line as each ends.
+
+    The first point that fails stops the run with a PointError naming it.
+    """
     from concurrent.futures import ProcessPoolExecutor, as_completed
 
+    from liens.extract import ExtractError
+    from liens.primitives import DrawError
+
+    if len(set(devices)) != len(devices):
+        raise ValueError(f"devices named more than once: {list(devices)}")
     folder = Path(folder)
     tasks = [(device, width) for device in devices for _, width in points(device)]
     rows = []
@@ -58,7 +71,12 @@ def run_extraction(devices, folder, jobs):
             for device, width in tasks
         }
         for done, future in enumerate(as_completed(futures), start=1):
-            row = future.result()
+            device, width = futures[future]
+            try:
+                row = future.result()
+            except (ExtractError, DrawError, OSError) as error:
+                pool.shutdown(cancel_futures=True)
+                raise PointError(f"{device} at unit width {width:g} um failed: {error}") from None
             rows.append(row)
             print(
                 f"[{done}/{len(tasks)}] {row['cell']}: {row['fingers']} x {row['unit_width_um']:g} um,"
@@ -71,11 +89,13 @@ def run_extraction(devices, folder, jobs):
 
 
 def table(rows):
-    head = f"{'device':8} {'W um':>6} {'L um':>6} {'Nf':>3} {'Rg ohm':>8} {'Cwire fF':>9} {'Cwire rc fF':>12}"
+    head = (f"{'device':8} {'W um':>6} {'L um':>6} {'Nf':>3} {'Rg ohm':>8} {'Cwire fF':>9} {'Cwire B fF':>11}"
+            f" {'Cwire rc fF':>12}")
     lines = [head]
     for row in rows:
         lines.append(
             f"{row['device']:8} {row['unit_width_um']:6.2f} {row['l_um']:6.2f} {row['fingers']:3d}"
-            f" {row['rg_ohm']:8.2f} {row['gate_wiring_ff']:9.3f} {row['gate_wiring_rc_ff']:12.3f}"
+            f" {row['rg_ohm']:8.2f} {row['gate_wiring_ff']:9.3f} {row['gate_to_body_ff']:11.3f}"
+            f" {row['gate_wiring_rc_ff']:12.3f}"
         )
     return "\n".join(lines) + "\n"

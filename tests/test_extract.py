@@ -1,6 +1,6 @@
-import os
+import math
 import re
-from pathlib import Path
+import time
 
 import klayout.db as kdb
 import pytest
@@ -9,20 +9,9 @@ from liens import extract, primitives
 from liens import tech as techfile
 from liens.extract import ExtractError
 
+import handcalc
+
 REQUESTS = [("nlvt", 0.15, 1.2, 4), ("plvt", 0.35, 2.0, 4), ("nnvt", 0.5, 1.5, 2)]
-
-
-def kit_extract_value(pattern):
-    """One number of the extract section of the kit's Magic technology file."""
-    text = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech").read_text()
-    match = re.search(r"^\s*" + pattern + r"\s+([0-9.]+)", text, re.M)
-    assert match, pattern
-    return float(match.group(1))
-
-
-def kit_resistance():
-    """Poly sheet resistance and one poly contact, in ohm."""
-    return kit_extract_value(r"resist \(allpolynonres\)/active") / 1000, kit_extract_value(r"contact pc,xpc") / 1000
 
 
 def base(net):
@@ -63,13 +52,7 @@ def test_diffusion_areas_against_hand_calculation(extracted, request_args):
 @pytest.mark.parametrize("width", [1.2, 4.0])
 def test_gate_resistance_against_hand_calculation(extracted, width):
     record, netlist = extracted("nlvt", 0.15, width, 4)
-    tech = techfile.load()
-    sheet, contact = kit_resistance()
-
-    # Magic ties each finger at its middle, so the poly path is the bar-to-diffusion gap plus half the width
-    extension = tech.rules["licon.14"] - tech.rules["licon.8"]
-    finger = sheet * (extension + width / 2) / 0.15 + contact
-    expected = finger / record.fingers
+    expected = handcalc.gate_resistance_ohm(0.15, width, record.fingers)
     assert extract.gate_resistance(netlist) == pytest.approx(expected, rel=0.15)
 
 
@@ -120,7 +103,7 @@ def test_layout_without_device_fails(tmp_path):
 def test_garbled_gds_fails(tmp_path):
     gds = tmp_path / "garbled.gds"
     gds.write_bytes(bytes(range(256)) * 8)
-    with pytest.raises(ExtractError):
+    with pytest.raises(ExtractError, match=r"magic could not read \S*/garbled\.gds at byte 4: Unexpected record type"):
         extract.extract(gds, "garbled", tmp_path)
 
 
@@ -131,8 +114,105 @@ def test_missing_gds_fails(tmp_path):
 
 def test_wrong_top_cell_fails(tmp_path):
     cell = primitives.draw("nlvt", 0.15, 1.2, 2)
-    with pytest.raises(ExtractError):
-        extract.extract(write_cell(tmp_path, cell), "no_such_cell", tmp_path)
+    gds = write_cell(tmp_path, cell)
+    message = rf"cell no_such_cell is not in {re.escape(str(gds))}, which holds {cell.name};"
+    with pytest.raises(ExtractError, match=message):
+        extract.extract(gds, "no_such_cell", tmp_path)
+
+
+def test_empty_cell_name_fails(tmp_path):
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    with pytest.raises(ExtractError, match="'' is not a cell name"):
+        extract.extract(write_cell(tmp_path, cell), "", tmp_path)
+
+
+def test_gds_in_a_folder_with_a_space_extracts(tmp_path):
+    folder = tmp_path / 'gds folder $[x] "q" {y'
+    folder.mkdir()
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    netlist = extract.extract(write_cell(folder, cell), cell.name, folder / "extracted here")
+    assert len(netlist.devices) == 2
+    assert netlist.path == folder / "extracted here" / f"{cell.name}.spice"
+
+
+@pytest.mark.parametrize("inside", [False, True])
+def test_extraction_folder_that_is_a_file_fails(tmp_path, inside):
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    gds = write_cell(tmp_path, cell)
+    taken = tmp_path / "taken"
+    taken.write_text("")
+    folder = taken / "run" if inside else taken
+    message = "cannot make the extraction folder" if inside else "the extraction folder .*taken is a file"
+    with pytest.raises(ExtractError, match=message):
+        extract.extract(gds, cell.name, folder)
+
+
+def test_unset_pdk_root_fails(tmp_path, monkeypatch):
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ExtractError, match="PDK_ROOT is not set"):
+        extract.extract(write_cell(tmp_path, cell), cell.name, tmp_path)
+
+
+def test_pdk_root_without_magicrc_fails(tmp_path, monkeypatch):
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ExtractError, match="the kit's magicrc is missing: .*nokit/sky130A/"):
+        extract.extract(write_cell(tmp_path, cell), cell.name, tmp_path)
+
+
+def fake_magic(tmp_path, body):
+    """An executable that stands in for magic and runs a shell script body."""
+    path = tmp_path / "fake_magic"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(0o755)
+    return str(path)
+
+
+def run_fake_magic(tmp_path, body, **options):
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    gds = write_cell(tmp_path, cell)
+    return extract.extract(gds, cell.name, tmp_path / "run", magic=fake_magic(tmp_path, body), **options)
+
+
+def test_magic_exiting_non_zero_fails(tmp_path):
+    with pytest.raises(ExtractError, match=r"magic exited 3 on liens_nlvt_\w+; see \S*/run/magic\.out"):
+        run_fake_magic(tmp_path, "echo licence lost\nexit 3")
+    assert "licence lost" in (tmp_path / "run" / "magic.out").read_text()
+
+
+def test_magic_killed_by_a_signal_fails(tmp_path):
+    with pytest.raises(ExtractError, match="magic was killed by signal 9"):
+        run_fake_magic(tmp_path, "kill -9 $$")
+
+
+def test_magic_that_cannot_start_fails(tmp_path):
+    path = tmp_path / "fake_magic"
+    path.write_bytes(b"\x7fELF not a program")
+    path.chmod(0o755)
+    cell = primitives.draw("nlvt", 0.15, 1.2, 2)
+    with pytest.raises(ExtractError, match="magic could not be started"):
+        extract.extract(write_cell(tmp_path, cell), cell.name, tmp_path / "run", magic=str(path))
+
+
+# Magic 8.3.629 prints these lines and exits 0 when Tcl or Magic refuses a line of extract.tcl.
+@pytest.mark.parametrize("line", [
+    'Error parsing "extract.tcl": invalid command name "bogus_command"',
+    'Wrong number of arguments in "gds" command.  Try ":gds help" for help.',
+])
+def test_magic_stopping_on_the_script_fails(tmp_path, line):
+    with pytest.raises(ExtractError, match=f"magic stopped on extract.tcl for liens_nlvt_\\w+: {re.escape(line)}"):
+        run_fake_magic(tmp_path, f"echo '{line}'")
+
+
+def test_extraction_timeout_fails(tmp_path):
+    # The sleep is a child of the shell, so the time-out must end the whole session of the fake.
+    start = time.monotonic()
+    with pytest.raises(ExtractError, match=r"magic did not finish liens_nlvt_\w+ within 0.5 s"):
+        run_fake_magic(tmp_path, "sleep 30", timeout=0.5)
+    assert time.monotonic() - start < 5
+
 
 
 NETLIST = """\
@@ -179,6 +259,97 @@ def test_missing_subcircuit_fails():
         extract.parse(".subckt other G D S B\n.ends\n", "top")
 
 
+def network(resistors):
+    return extract.parse(NETLIST.format(resistors=resistors), "top")
+
+
+def test_gate_resistance_without_a_gate_terminal_fails():
+    with pytest.raises(ExtractError, match="no gate terminal on net D"):
+        extract.gate_resistance(network("R0 G G.t0 100\nR1 G.t1 G 300\nR2 D D.n0 10"), "D")
+
+
+def test_gate_resistance_of_an_unknown_port_fails():
+    with pytest.raises(ExtractError, match="no port G7 in the extracted netlist"):
+        extract.gate_resistance(network("R0 G G.t0 100\nR1 G.t1 G 300"), "G7")
+
+
+def test_gate_resistance_through_an_open_resistor_fails():
+    netlist = network("R0 G G.n0 10\nR1 G.n0 G.t0 100\nR2 G.n0 G.t1 100")
+    netlist.resistors[0] = ("R0", "G", "G.n0", math.inf)
+    with pytest.raises(ExtractError, match="resistor of inf ohm between G and G.n0"):
+        extract.gate_resistance(netlist)
+
+
+@pytest.mark.parametrize("resistors, message", [
+    ("R0 G G.n0 1\nR1 G.n0 G.t0 1e300\nR2 G.n0 G.t1 1e300", "the resistor network of G is singular"),
+    ("R0 G G.n0 1e300\nR1 G.n0 G.t0 100\nR2 G.n0 G.t1 100", "numerically singular, condition number 2e"),
+    ("R0 G G.t0 1e-308\nR1 G G.t1 1e-308", "numerically singular, condition number"),
+    ("R0 G G.t0 1e300\nR1 G G.t1 1e300", "gives 5e[+]299 ohm, which is no gate wiring"),
+])
+def test_gate_resistance_of_a_singular_network_fails(resistors, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.gate_resistance(network(resistors))
+
+
+def test_gate_resistance_beside_a_huge_resistor_is_kept():
+    netlist = network("R0 G G.t0 100\nR1 G.t1 G 300\nR2 G G.t0 1e300")
+    assert extract.gate_resistance(netlist) == pytest.approx(75.0)
+
+
+def test_gate_port_that_is_not_a_port_fails():
+    text = NETLIST.format(resistors="R0 G G.t0 100\nR1 G.t1 G 300").replace(".subckt top G D S B", ".subckt top D S B")
+    netlist = extract.parse(text, "top")
+    with pytest.raises(ExtractError, match="port G missing"):
+        extract.judge(netlist, ("D", "S", "B"), ("G",))
+
+
+def test_gate_apart_from_the_gate_port_fails():
+    netlist = network("R0 G G.t0 100\nR1 G.t1 G.n1 300")
+    with pytest.raises(ExtractError, match="the gate of X1 has no extracted resistor to gate port G"):
+        extract.judge(netlist, ("G", "D", "S", "B"), ("G",))
+
+
+def test_port_joined_to_no_device_fails():
+    text = NETLIST.format(resistors="R0 G G.t0 100\nR1 G.t1 G 300").replace(" D G.", " N1 G.")
+    netlist = extract.parse(text, "top")
+    with pytest.raises(ExtractError, match="port D is joined to no device terminal"):
+        extract.judge(netlist, ("G", "D", "S", "B"), ("G",))
+
+
+def test_net_capacitance_of_an_unknown_port_fails():
+    with pytest.raises(ExtractError, match="no port G7 in the extracted netlist"):
+        extract.net_capacitance(network("R0 G G.t0 100\nR1 G.t1 G 300"), "G7")
+
+
+def test_net_without_capacitance_fails():
+    with pytest.raises(ExtractError, match="no extracted capacitance on net D"):
+        extract.net_capacitance(network("R0 G G.t0 100\nR1 G.t1 G 300"), "D")
+
+
+@pytest.mark.parametrize("body, message", [
+    ("X0 D G sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15", "device X0 has 2 nets, where a MOS device has drain, gate"),
+    ("X0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15", "device X0 has 0 nets"),
+    ("R0 G G.n0", "element line without two nets and one value"),
+    ("C0 G B 1f 2f", "element line without two nets and one value"),
+    ("R0 G G.n0 .", "unparsed value '.'"),
+    ("R0 G G.n0 1.2.3", "unparsed value '1.2.3'"),
+    ("R0 G G.n0 1e999", "value '1e999' is out of floating-point range"),
+])
+def test_malformed_netlist_line_fails(body, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.parse(f".subckt top G D S B\n{body}\n.ends\n", "top")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt top G D S B\n.ends\nR0 G G.n0 5\n", "device line outside subcircuit top: 'R0 G G.n0 5'"),
+    (".subckt top G D S B\n.ends\n.subckt top G D S B\n.ends\n", "holds subcircuit top twice"),
+    (".subckt\n.subckt top G D S B\n.ends\n", "subcircuit line without a name"),
+])
+def test_misplaced_subcircuit_lines_fail(text, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.parse(text, "top")
+
+
 def lumped_gate_wiring(tmp_path, device, l, width, fingers):
     cell = primitives.draw(device, l, width, fingers)
     netlist = extract.extract(write_cell(tmp_path, cell), cell.name, tmp_path, resistance=False)
@@ -188,25 +359,7 @@ def lumped_gate_wiring(tmp_path, device, l, width, fingers):
 
 def test_gate_wiring_against_hand_calculation(tmp_path):
     record, cell, netlist = lumped_gate_wiring(tmp_path, "nlvt", 0.15, 1.2, 16)
-    tech = techfile.load()
-    layout = cell.layout()
-
-    def region(name):
-        return kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layers[name]))).merged()
-
-    # poly outside the channel and the gate strap where no poly lies under it, each with
-    # its area and fringe capacitance to substrate from the kit's Magic extract section
-    poly = region("poly")
-    field_poly = poly - region("diff")
-    strap = region("met1").interacting(kdb.Region(record.gate_strap))
-    open_strap = strap - poly
-    dbu = tech.dbu
-    poly_area, poly_fringe = (kit_extract_value(rf"default{kind}\s+\*poly active") for kind in ("areacap", "perimeter"))
-    metal_area, metal_fringe = (kit_extract_value(rf"default{kind}\s+allm1 metal1") for kind in ("areacap", "perimeter"))
-    hand_af = (
-        poly_area * field_poly.area() * dbu**2 + poly_fringe * field_poly.perimeter() * dbu
-        + metal_area * open_strap.area() * dbu**2 + metal_fringe * strap.perimeter() * dbu
-    )
+    hand_af = handcalc.gate_wiring_af(cell, record)
     to_body_af = sum(value for _, a, b, value in netlist.capacitors if {a, b} == {"G", "B"}) * 1e18
     assert to_body_af == pytest.approx(hand_af, rel=0.2)
 
@@ -220,3 +373,21 @@ def test_resistive_netlist_keeps_the_gate_wiring(extracted, tmp_path):
     resistive_ff = extract.net_capacitance(netlist, "G") * 1e15
     lumped_ff = extract.net_capacitance(lumped, "G") * 1e15
     assert resistive_ff == pytest.approx(lumped_ff, rel=0.05)
+
+
+CAPACITANCE = ".subckt top G B S\nX0 S G.t0 S B nfet w=1 l=1\nR0 G G.t0 5\nC0 G B 1f\nC1 G.t0 B 2f\nC2 G S 4f\n.ends\n"
+
+
+def test_capacitance_between_counts_every_piece():
+    netlist = extract.parse(CAPACITANCE, "top")
+    assert extract.capacitance_between(netlist, "G", "B") * 1e15 == pytest.approx(3.0)
+    assert extract.capacitance_between(netlist, "B", "G") * 1e15 == pytest.approx(3.0)
+    assert extract.capacitance_between(netlist, "S", "G") * 1e15 == pytest.approx(4.0)
+
+
+def test_capacitance_between_unjoined_nets_fails():
+    netlist = extract.parse(CAPACITANCE, "top")
+    with pytest.raises(ExtractError, match="no extracted capacitance between S and B"):
+        extract.capacitance_between(netlist, "S", "B")
+    with pytest.raises(ExtractError, match="no port X"):
+        extract.capacitance_between(netlist, "G", "X")

@@ -1,9 +1,19 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
 import klayout.db as kdb
+import numpy
 import pytest
 
 from liens import primitives
 from liens import tech as techfile
 from liens.primitives import DrawError
+
+CELL_NAME = re.compile(r"liens_[a-z]+_l[0-9]+(p[0-9]+)?_w[0-9]+(p[0-9]+)?_nf[0-9]+(_2g)?")
 
 
 @pytest.mark.parametrize(
@@ -15,9 +25,15 @@ from liens.primitives import DrawError
         (("nlvt", 0.15, 0.415, 4), "under 0.42 um"),
         (("nlvt", 0.15, 1.2, 0), "at least 1"),
         (("nlvt", 0.15, 1.2, 2.0), "whole number"),
+        (("nlvt", 0.15, 1.2, numpy.float64(2.0)), "whole number"),
+        (("nlvt", 0.15, 1.2, True), "whole number"),
         (("nfet", 0.15, 1.2, 4), "unknown device"),
+        ((["nlvt"], 0.15, 1.2, 4), "unknown device"),
         (("nlvt", 0.151, 1.2, 4), "off the 0.005 um grid"),
         (("nlvt", float("nan"), 1.2, 4), "length in um"),
+        (("nlvt", True, 1.2, 4), "length in um"),
+        (("nlvt", 0.15, True, 4), "length in um"),
+        (("nlvt", "0.15", 1.2, 4), "length in um"),
     ],
 )
 def test_refused_requests_draw_nothing(request_args, message):
@@ -27,20 +43,238 @@ def test_refused_requests_draw_nothing(request_args, message):
     assert layout.cells() == 0
 
 
+@pytest.mark.parametrize(
+    "request_args, message",
+    [
+        (("nlvt", 150, 1.2, 4), r"L = 150 um is outside 0\.15 to 20\.2 um"),
+        (("nlvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um"),
+        (("plvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.35 to 20\.2 um"),
+        (("nnvt", 0.91, 0.42, 1), r"L = 0\.91 um is outside 0\.5 to 0\.908 um"),
+        (("nlvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
+        (("plvt", 0.35, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
+        (("nnvt", 0.5, 101.005, 1), r"unit width 101\.005 um is outside 0\.42 to 101 um"),
+        (("nlvt", 0.15, 1e6, 4), r"unit width 1000000\.0 um is outside 0\.42 to 1010 um"),
+    ],
+)
+def test_requests_past_the_model_bins_draw_nothing(request_args, message):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match=message):
+        primitives.draw(*request_args, layout=layout)
+    assert layout.cells() == 0
+
+
 def test_unknown_gate_style_is_refused():
+    layout = kdb.Layout()
     with pytest.raises(DrawError, match="gate must be one of"):
-        primitives.draw("nlvt", 0.15, 1.2, 4, gate="ring")
+        primitives.draw("nlvt", 0.15, 1.2, 4, gate="ring", layout=layout)
+    assert layout.cells() == 0
 
 
-def test_unknown_kit_is_refused():
-    with pytest.raises(DrawError, match="unknown kit 'nokit'"):
-        primitives.draw("nlvt", 0.15, 1.2, 4, kit="nokit")
+@pytest.mark.parametrize("kit", ["nokit", "../tech/sky130", "./sky130", str(techfile.TECH_DIR / "sky130")])
+def test_unknown_kit_is_refused(kit):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match=f"unknown kit {re.escape(repr(kit))}"):
+        primitives.draw("nlvt", 0.15, 1.2, 4, kit=kit, layout=layout)
+    assert layout.cells() == 0
+    with pytest.raises(techfile.TechError, match="unknown kit"):
+        techfile.load(kit)
 
 
-@pytest.mark.parametrize("device, l", [("plvt", 0.35), ("nlvt", 0.15), ("nnvt", 0.5)])
-def test_requests_at_the_limits_are_drawn(device, l):
-    cell = primitives.draw(device, l, 0.42, 1)
-    assert cell.bbox().width() > 0
+def test_the_same_request_twice_is_refused():
+    layout = kdb.Layout()
+    first = primitives.draw("nlvt", 0.15, 1.2, 2, layout=layout)
+    shapes = sum(first.shapes(index).size() for index in layout.layer_indexes())
+    with pytest.raises(DrawError, match="already holds liens_nlvt_l0p15_w1p2_nf2; place that cell again"):
+        primitives.draw("nlvt", 0.15, 1.2, 2, layout=layout)
+    assert [cell.name for cell in layout.each_cell()] == ["liens_nlvt_l0p15_w1p2_nf2"]
+    assert sum(first.shapes(index).size() for index in layout.layer_indexes()) == shapes
+
+
+def test_a_name_already_in_the_layout_is_refused():
+    layout = kdb.Layout()
+    primitives.draw("nlvt", 0.15, 1.2, 2, layout=layout, name="pair")
+    with pytest.raises(DrawError, match="already holds pair"):
+        primitives.draw("plvt", 0.35, 1.2, 2, layout=layout, name="pair")
+    assert [cell.name for cell in layout.each_cell()] == ["pair"]
+
+
+@pytest.mark.parametrize("name", ["", "two words", "a+b", "1st", 5])
+def test_a_name_that_is_no_cell_name_is_refused(name):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match="must be a letter followed by letters, digits or underscores"):
+        primitives.draw("nlvt", 0.15, 1.2, 2, layout=layout, name=name)
+    assert layout.cells() == 0
+
+
+def test_a_layout_in_another_database_unit_is_refused():
+    layout = kdb.Layout()
+    layout.dbu = 0.005
+    with pytest.raises(DrawError, match=r"database unit is 0\.005 um, and sky130 is drawn in 0\.001 um"):
+        primitives.draw("nlvt", 0.15, 1.2, 2, layout=layout)
+    assert layout.cells() == 0
+
+
+def test_a_layout_that_is_no_layout_is_refused():
+    with pytest.raises(DrawError, match="layout must be a klayout.db.Layout"):
+        primitives.draw("nlvt", 0.15, 1.2, 2, layout="device.gds")
+
+
+@pytest.mark.parametrize("ports", ["no", None, 0])
+def test_ports_other_than_true_or_false_are_refused(ports):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match="ports must be True or False"):
+        primitives.draw("nlvt", 0.15, 1.2, 2, layout=layout, ports=ports)
+    assert layout.cells() == 0
+
+
+def test_a_cell_not_drawn_here_has_no_record():
+    layout = kdb.Layout()
+    cell = layout.create_cell("other")
+    with pytest.raises(DrawError, match="other was not drawn by primitives.draw"):
+        primitives.described(cell)
+
+
+@pytest.mark.parametrize(
+    "fingers, l, width",
+    [
+        (numpy.int64(3), numpy.float64(0.15), numpy.float64(1.2)),
+        (numpy.int32(3), numpy.float32(0.15), numpy.float32(1.2)),
+    ],
+)
+def test_numpy_numbers_are_drawn_as_plain_numbers(fingers, l, width):
+    cell = primitives.draw("nlvt", l, width, fingers)
+    record = primitives.described(cell)
+    assert cell.name == "liens_nlvt_l0p15_w1p2_nf3"
+    assert (record.l, record.unit_width, record.fingers) == (150, 1200, 3)
+    assert all(type(value) is int for value in (record.l, record.unit_width, record.fingers))
+
+
+@pytest.mark.parametrize(
+    "request_args, name",
+    [
+        (("nlvt", 0.15, 1.2, 16), "liens_nlvt_l0p15_w1p2_nf16"),
+        (("nlvt", 0.15, 10, 16), "liens_nlvt_l0p15_w10_nf16"),
+        (("nlvt", 20.2, 1010, 1), "liens_nlvt_l20p2_w1010_nf1"),
+        (("nlvt", 0.15, 1000.005, 1), "liens_nlvt_l0p15_w1000p005_nf1"),
+        (("plvt", 0.35, 1009.995, 2, "both_sides"), "liens_plvt_l0p35_w1009p995_nf2_2g"),
+        (("nnvt", 0.905, 100.005, 1), "liens_nnvt_l0p905_w100p005_nf1"),
+        (("nnvt", 0.5, 0.42, 1), "liens_nnvt_l0p5_w0p42_nf1"),
+    ],
+)
+def test_cell_names_are_exact_and_plain(request_args, name):
+    assert primitives.cell_name(*request_args) == name
+    assert CELL_NAME.fullmatch(name)
+
+
+@pytest.mark.parametrize(
+    "request_args, message",
+    [
+        (("nlvt", 0.15, 1.2, 4, "ring"), "gate must be one of"),
+        (("nlvt", 0.15, 1e6, 4), "outside 0.42 to 1010 um"),
+    ],
+)
+def test_cell_name_refuses_what_draw_refuses(request_args, message):
+    with pytest.raises(DrawError, match=message):
+        primitives.cell_name(*request_args)
+
+
+def merged(cell, tech, name):
+    return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*tech.layers[name]))).merged()
+
+
+def drawn_size(cell, tech):
+    """(L, W) in database units of every gate, poly over diffusion, and the diffusion height."""
+    gates = merged(cell, tech, "poly") & merged(cell, tech, "diff")
+    assert all(polygon.is_box() for polygon in gates.each())
+    sizes = sorted((polygon.bbox().width(), polygon.bbox().height()) for polygon in gates.each())
+    diffusion = list(merged(cell, tech, "diff").each())
+    assert len(diffusion) == 1
+    return sizes, diffusion[0].bbox().height()
+
+
+@pytest.mark.parametrize(
+    "device, l, width, fingers",
+    [
+        ("nlvt", 0.15, 0.42, 1),
+        ("plvt", 0.35, 0.42, 1),
+        ("nnvt", 0.5, 0.42, 1),
+        ("nlvt", 1.0, 5.0, 3),
+        ("nlvt", 0.155, 1.205, 3),
+        ("plvt", 2.0, 3.5, 2),
+        ("nnvt", 0.8, 2.5, 2),
+        ("nlvt", 20.2, 0.42, 1),
+        ("plvt", 20.2, 0.42, 1),
+        ("nnvt", 0.905, 0.42, 1),
+        ("nlvt", 0.15, 1010, 1),
+        ("plvt", 0.35, 1010, 1),
+        ("nnvt", 0.5, 101, 1),
+    ],
+)
+def test_drawn_gates_have_the_requested_size(device, l, width, fingers):
+    tech = techfile.load()
+    cell = primitives.draw(device, l, width, fingers)
+    sizes, diffusion = drawn_size(cell, tech)
+    assert sizes == [(tech.nm(l), tech.nm(width))] * fingers
+    assert diffusion == tech.nm(width)
+
+
+@pytest.mark.parametrize(
+    "device, l, gate",
+    [("nlvt", 0.15, "one_side"), ("nlvt", 0.155, "one_side"), ("plvt", 0.355, "both_sides"), ("nnvt", 0.905, "one_side")],
+)
+def test_every_shape_is_on_the_grid(device, l, gate):
+    tech = techfile.load()
+    cell = primitives.draw(device, l, 1.205, 3, gate)
+    grid = tech.nm(tech.grid)
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                continue
+            points = list(shape.polygon.each_point_hull())
+            off = [point for point in points if point.x % grid or point.y % grid]
+            assert off == [], f"{layout.get_info(index)}: {shape}"
+
+
+def stripe_terminals(cell, tech):
+    """S or D of each diffusion stripe from the left, read from the metal it joins."""
+    diffusion = merged(cell, tech, "diff")
+    contacts = merged(cell, tech, "licon") & diffusion
+    centres = sorted({polygon.bbox().center().x for polygon in contacts.each()})
+    middle = diffusion.bbox().center().y
+    met1 = list(merged(cell, tech, "met1").each())
+    via1 = merged(cell, tech, "via1")
+    drain_strap = list(merged(cell, tech, "met2").each())
+    assert len(drain_strap) == 1
+    source_label = labels(cell, tech)["S"]
+    terminals = []
+    for x in centres:
+        stripe = [polygon for polygon in met1 if polygon.inside(kdb.Point(x, middle))]
+        assert len(stripe) == 1
+        joins_source = stripe[0].inside(source_label)
+        vias = via1.interacting(kdb.Region(stripe[0])).interacting(kdb.Region(drain_strap[0]))
+        carries_drain = vias.count() > 0
+        terminals.append({(True, False): "S", (False, True): "D"}.get((joins_source, carries_drain), "?"))
+    return "".join(terminals)
+
+
+@pytest.mark.parametrize(
+    "fingers, gate, terminals",
+    [
+        (1, "one_side", "SD"),
+        (3, "one_side", "SDSD"),
+        (4, "one_side", "SDSDS"),
+        (4, "both_sides", "SDSDS"),
+    ],
+)
+def test_fingers_alternate_from_a_source(fingers, gate, terminals):
+    tech = techfile.load()
+    cell = primitives.draw("nlvt", 0.15, 1.2, fingers, gate)
+    assert stripe_terminals(cell, tech) == terminals
+    record = primitives.described(cell)
+    assert [box.center().x for box in record.terminal_stripes("S")] == [
+        box.center().x for box, terminal in zip(record.stripes, terminals) if terminal == "S"
+    ]
 
 
 def labels(cell, tech):
@@ -68,17 +302,100 @@ def test_primitive_without_ports_has_no_labels():
     assert labels(primitives.draw("nlvt", 0.15, 1.2, 4, ports=False), tech) == {}
 
 
-@pytest.mark.parametrize("fingers, ends", [(4, ("S", "S")), (3, ("S", "D"))])
-def test_fingers_alternate_from_a_source(fingers, ends):
-    record = primitives.described(primitives.draw("nlvt", 0.15, 1.2, fingers))
-    terminals = [primitives.stripe_terminal(index) for index in range(len(record.stripes))]
-    assert len(record.stripes) == fingers + 1
-    assert (terminals[0], terminals[-1]) == ends
-    assert all(a != b for a, b in zip(terminals, terminals[1:]))
-
-
 def test_every_rule_value_has_a_name_and_a_positive_value():
     tech = techfile.load()
     assert tech.rules
     for name, value in tech.rules.items():
         assert "." in name and value > 0
+
+
+def kit_file(relative):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set; the model check reads the kit under $PDK_ROOT/sky130A"
+    path = Path(root) / "sky130A" / relative
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+def model_bins(path, subcircuits):
+    """(lmin, lmax, wmin, wmax) in um of every .model inside each named subcircuit."""
+    statements = []
+    for line in path.read_text().splitlines():
+        text = line.strip().lower()
+        if text.startswith("*"):
+            continue
+        if text.startswith("+") and statements:
+            statements[-1] += " " + text[1:]
+        else:
+            statements.append(text)
+    bins = {name: [] for name in subcircuits}
+    inside = None
+    for statement in statements:
+        words = statement.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] if words[1] in bins else None
+        elif words[0] == ".ends":
+            inside = None
+        elif words[0] == ".model" and inside:
+            found = dict(re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.e]+)", statement))
+            assert sorted(found) == ["lmax", "lmin", "wmax", "wmin"], f"{inside} {words[1]}: no full bin"
+            bins[inside].append(tuple(float(found[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax")))
+    return bins
+
+
+def holes(bins):
+    """Cells of the grid of bin edges that no bin covers."""
+    lengths = sorted({edge for bin_ in bins for edge in bin_[:2]})
+    widths = sorted({edge for bin_ in bins for edge in bin_[2:]})
+    missing = []
+    for low_l, high_l in zip(lengths, lengths[1:]):
+        for low_w, high_w in zip(widths, widths[1:]):
+            l, w = (low_l + high_l) / 2, (low_w + high_w) / 2
+            if not any(a <= l <= b and c <= w <= d for a, b, c, d in bins):
+                missing.append((low_l, high_l, low_w, high_w))
+    return missing
+
+
+def test_model_ranges_are_the_kits_bins():
+    tech = techfile.load()
+    models = {spec["model"]: device for device, spec in tech.devices.items()}
+    bins = model_bins(kit_file("libs.tech/combined/continuous/models_fet.spice"), models)
+    for model, device in models.items():
+        spec = tech.devices[device]
+        assert bins[model], f"{model} has no bins in models_fet.spice"
+        assert holes(bins[model]) == [], model
+        union_l = [min(b[0] for b in bins[model]), max(b[1] for b in bins[model])]
+        union_w = [min(b[2] for b in bins[model]), max(b[3] for b in bins[model])]
+        assert spec["l_range"] == pytest.approx(union_l, rel=1e-9), model
+        assert spec["w_range"] == pytest.approx(union_w, rel=1e-9), model
+
+
+def drawable(tech, bounds):
+    """The lowest and highest grid points inside a range in um, in database units."""
+    grid = tech.nm(tech.grid)
+    low, high = (tech.nm(value) for value in bounds)
+    return -(-low // grid) * grid, high // grid * grid
+
+
+def test_ngspice_finds_a_bin_at_every_corner_that_is_drawn(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the path"
+    library = kit_file("libs.tech/combined/sky130.lib.spice")
+    tech = techfile.load()
+    lines = ["* the drawable corners of each model's bins", f".lib {library} tt"]
+    for device, spec in tech.devices.items():
+        for l in drawable(tech, spec["l_range"]):
+            for w in drawable(tech, spec["w_range"]):
+                l_um, w_um = round(l * tech.dbu, 6), round(w * tech.dbu, 6)
+                primitives.check_request(device, l_um, w_um, 1, "one_side", "sky130")
+                lines.append(f"X{device}_{l}_{w} d g 0 0 {spec['model']} L={l_um} W={w_um} nf=1")
+    lines += ["Vg g 0 0.5", "Vd d 0 0.1", ".control", "op", "print i(Vd)", ".endc", ".end"]
+    deck = tmp_path / "corners.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output[-2000:]
+    assert "could not find a valid modelname" not in output
+    current = re.search(r"^i\(vd\) = (\S+)", output, re.MULTILINE)
+    assert current and math.isfinite(float(current.group(1))), output[-2000:]

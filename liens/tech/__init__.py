@@ -35,10 +35,11 @@ def kits():
 
 
 def load(kit="sky130"):
-    path = TECH_DIR / f"{kit}.toml"
-    if not path.is_file():
+    # The name is checked against the list, not against the file system, so
+    # that a path such as "../tech/sky130" is refused.
+    if kit not in kits():
         raise TechError(f"unknown kit {kit!r}; LIENS knows {', '.join(kits())}")
-    with open(path, "rb") as handle:
+    with open(TECH_DIR / f"{kit}.toml", "rb") as handle:
         data = tomllib.load(handle)
     return Tech(
         kit=data["kit"],

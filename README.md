@@ -6,20 +6,50 @@ This stage holds the primitives, their extraction and the three test structures 
 
 ## Commands
 
-Each command sets up a fresh machine of the project's kind first: Debian packages, then a Python virtual environment in `build/venv` with the packages of `pyproject.toml`.
+Each command sets up a fresh machine of the project's kind first: Debian packages, then a Python virtual environment in `build/venv` with the packages of `pyproject.toml`. The environment needs Python 3.11 or later. `tools/setup` takes the first `python3.11` or `python3` on PATH that is recent enough.
 
 | command | what it does |
 |---|---|
 | `make study` | draws and extracts every device of the finger study (nlvt, plvt, nnvt, 11 unit widths each, 16 fingers) in parallel, one worker a core, and writes `build/study/extraction.txt` and `extraction.json` |
-| `make check` | runs pytest, builds the GDS of the test structures, runs `signoff run signoff/liens_devices.toml` and prints `signoff/pending` |
+| `make check` | the test command: runs pytest, builds the GDS of the test structures, prints `signoff/pending`, then runs `signoff lock` and `signoff run signoff/liens_devices.toml` |
 
-`make check` is the test command, and `.ci/run` calls it.
+`.ci/run` calls `make check`. Its output comes in this order.
+
+1. The pytest summary.
+2. The GDS files that `layout/liens_sweep.py` wrote.
+3. The pending list, headed `signoff/pending:`.
+4. `signoff lock`, which compares the limits files and the pending list under `signoff/` with the locked copies in `../shared/lock/signoff`. A limits file that differs, or a pending row that the lock does not allow, fails here.
+5. `signoff run`, whose last line is the verdict and the last line of `make check`.
 
 On a clean clone with an empty HOME, `.ci/run` took 38 s on two cores (`taskset -c 0,1`), set-up of the virtual environment included, and `make study` then took 5 s on eight cores.
 
+### The study command
+
+`make study` runs `python -m liens study` with its defaults.
+
+| option | meaning | default |
+|---|---|---|
+| `DEVICE ...` | the devices to run, each named once, from nlvt, plvt and nnvt | all three |
+| `--out FOLDER` | the output folder; it must not be a file | `build/study` |
+| `--jobs N` | worker processes, at least 1 | one a core that the process may use |
+
+Each point is drawn and extracted in its own run folder, `FOLDER/extract/DEVICE/wWIDTH`. A run first removes the tables and run folders of an earlier run in the same output folder. If a point fails, the run stops with one line that names the device and unit width and gives the error, exits 1 and writes no table.
+
+The table `extraction.txt` has a row a point.
+
+| column | meaning |
+|---|---|
+| W um, L um, Nf | unit width, gate length and finger count as Magic extracted them |
+| Rg ohm | gate resistance from the G port to all gate terminals tied together, from the extraction with resistance |
+| Cwire fF | wiring capacitance of the gate net to every other net, from the extraction without resistance |
+| Cwire B fF | the part of Cwire that goes to the body, the figure held to the drawn poly and metal1 areas in the tests |
+| Cwire rc fF | the same total as Cwire, from the extraction with resistance; it reads high, as Known misses says |
+
 ## Tools
 
-The machine carries Magic, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges DRC, LVS, extraction and the specification rows. Its verdict is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. Every Python package that the project imports (numpy, scipy, klayout, spicelib, matplotlib, pytest) is installed from PyPI under its own name.
+The machine carries Magic, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. Each tool is required where it is used: extraction fails with a clear message when `magic` is not on PATH or the kit's magicrc is not under `$PDK_ROOT`, and `make signoff` when `signoff` is not on PATH. `tools/setup` needs none of them.
+
+The project also needs the sign-off command `signoff`, which judges DRC, LVS, extraction and the specification rows. Its verdict is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. Every Python package that the project imports (numpy, scipy, klayout, spicelib, matplotlib, pytest) is installed from PyPI under its own name.
 
 ## Repository
 
@@ -55,11 +85,34 @@ Everything under `build/` is generated. GDS, extracted netlists and logs are nev
 | S | the metal1 source strap |
 | B | the bottom side of the tap ring |
 
-Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic reads as ports. A request under a rule is refused with `DrawError` before anything is drawn: an L under the device minimum, a unit width under 0.42 um, fewer than one finger, a length off the 5 nm grid, an unknown device, gate style or kit.
+Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic reads as ports. The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them. The bins of each of these models fill their range without holes.
+
+| device | L range, um | unit width range, um |
+|---|---|---|
+| nlvt | 0.15 to 20.2 | 0.42 to 1010 |
+| plvt | 0.35 to 20.2 | 0.42 to 1010 |
+| nnvt | 0.5 to 0.908 | 0.42 to 101 |
+
+A request that the drawer cannot honour is refused with `DrawError` before anything is drawn: an L or unit width outside that range (an L typed in nm among them), a length off the 5 nm grid, a finger count that is not a whole number of at least 1, an unknown device, gate style or kit (the kit is a name that `liens.tech.kits()` lists, never a path), and a cell name that the layout already holds. Drawing the same request twice into one layout is refused for that reason: place the existing cell again, or pass another `name=`. Numbers of numpy types are accepted and kept as plain Python numbers. Cell names are written in fixed point from whole database units, such as `liens_nlvt_l0p15_w1p2_nf16`.
 
 ## Extraction
 
-`liens.extract.extract(gds, top, folder)` runs `magic -dnull -noconsole` with the kit's magicrc in the given folder. It extracts with `extract all`, adds resistance with `extresist`, and writes the netlist with `ext2spice` at cthresh 0 and rthresh 0. A missing magic binary or GDS, a GDS that Magic cannot read, a netlist without a device, a missing port, and a gate net with no resistor to a gate each raise `ExtractError`. `gate_resistance` gives the resistance from the G port to all gate terminals tied together, and `net_capacitance` the wiring capacitance of a net.
+`liens.extract.extract(gds, top, folder)` runs `magic -dnull -noconsole` with the kit's magicrc in the given folder, which it makes if needed. It extracts with `extract all`, adds resistance with `extresist`, and writes the netlist with `ext2spice` at cthresh 0 and rthresh 0. Paths and names in Magic's Tcl script are quoted, so a folder name with a space or a Tcl character is safe. Magic's log is kept in `magic.out` in the run folder.
+
+Magic 8.3.629 exits 0 after most failures, so the log is read as well as the exit status. Each of these raises `ExtractError` with one line that names the cause.
+
+| case | message begins |
+|---|---|
+| `magic` not on PATH, or it cannot start | `magic is not on PATH`, `magic could not be started` |
+| `PDK_ROOT` unset, or no magicrc under it | `PDK_ROOT is not set`, `the kit's magicrc is missing` |
+| no GDS at the path, or a GDS that Magic cannot read | `no GDS at`, `magic could not read PATH at byte N` |
+| a top cell that the GDS does not hold | `cell TOP is not in PATH, which holds ...` |
+| an extraction folder that is a file | `the extraction folder ... is a file` |
+| Magic exits non-zero, is killed, stops on its script, or runs past the time-out (900 s by default, `timeout=`) | `magic exited`, `magic was killed`, `magic stopped on extract.tcl`, `magic did not finish` |
+| an empty netlist, a netlist without a device, a line that the reader does not know | `magic wrote no netlist`, `holds no device`, `unparsed line` |
+| a missing port, or a gate not joined to its gate port by extracted resistors | `port ... missing`, `has no extracted resistor` |
+
+`gate_resistance` gives the resistance from the G port to all gate terminals tied together. A network that cannot be solved, or whose result is not a finite positive resistance, is an error rather than a number. `net_capacitance` gives the wiring capacitance of a net to every other net, and `capacitance_between` the part between two nets. A net with no capacitance at all is an error.
 
 Magic ties each finger's gate at its middle, so one finger adds Rsh_poly (extension + Wu/2) / L and one poly contact.
 
