@@ -11,7 +11,7 @@ $(READY): pyproject.toml tools/setup
 	bash tools/setup $(VENV)
 
 study: $(READY)
-	$(PYTHON) -m liens study
+	$(PYTHON) -m liens study --doc doc
 
 gds: $(READY)
 	$(PYTHON) layout/liens_sweep.py --out build/gds $(DEVICES)

@@ -22,15 +22,15 @@ Findings
    * - R1
      - The fT form used Cgd where the H21 crossing needs Cdg.
      - high
-     - open
+     - covered
    * - R2
      - The drop-Cp fault could not fail a row that failed already.
      - high
-     - open
+     - covered
    * - R3
      - The Rg intercept window was too low in frequency.
      - medium
-     - open
+     - partly covered
    * - R4
      - Magic's extracted Rg already holds the channel term.
      - medium
@@ -90,7 +90,13 @@ R1. fT form used Cgd where H21 needs Cdg
    plvt.
 :Covered by: A test that the schematic-level device comes within 1.5 % of
    fT_H21, and the spec rows ft_nlvt, ft_plvt and ft_nnvt.
-:State: Open. The test and the benches come with the finger study.
+:State: Covered. On the structures extracted without resistance the worst
+   error over the 11 widths was 1.18 to 1.47 % for nlvt, 1.83 to 2.13 % for
+   plvt and 0.89 to 0.92 % for nnvt at tt, ss_hot and ff_cold
+   (``signoff sim signoff/liens_devices.toml DEVICE --corner CORNER``). At
+   schematic level ``tests/test_finger.py`` holds nlvt and nnvt within 1.5 %.
+   plvt reads -1.69 % at 1.2 um there, a listed miss, because the straight
+   line of Cgg against unit width misses its narrowest point by 1 fF.
 
 R2. drop-Cp fault could not fail a row that already failed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -109,7 +115,12 @@ R2. drop-Cp fault could not fail a row that already failed
    drawn primitive, the miss is listed.
 :Covered by: The ``[[fault]]`` entry drop_cp, and a test of the margin at
    Wu = 1.2 um.
-:State: Open. Both come with the finger study.
+:State: Covered. The drawn parasitic of nlvt at tt is 3.11 fF, the
+   difference of the extracted intercept 1.93 fF and the schematic-level
+   intercept -1.18 fF. At 1.2 um the honest error was 0.47 to 0.85 % and the
+   fault's 9.7 to 9.8 % at the three corners, so the entry drop_cp was added,
+   and signoff catches it. ``test_drop_cp_margin_at_the_narrowest_width``
+   holds the margin at tt.
 
 R3. Rg intercept window too low
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -124,7 +135,12 @@ R3. Rg intercept window too low
    the two runs within 5 %. An Rg of zero or below is an error.
 :Covered by: Tests of a device with no gate resistance, of Rg against the
    shorted-gate difference within 5 %, and of a negative intercept.
-:State: Open. The tests come with the finger study.
+:State: Partly covered. The sweep runs to 2 THz and the fit uses 0.2 to
+   2 THz. The schematic-level device stays under 1 ohm at every width, and a
+   negative intercept is an error. On the netlists with resistance the
+   intercept fails in a way this finding did not foresee (F1 below), and the
+   shorted-gate intercept reaches 2.8 ohm at 1.2 um, so the 1 ohm and 5 %
+   checks are listed misses in ``tests/test_finger.py``.
 
 R4. Magic's extracted Rg already holds the channel term
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -143,8 +159,10 @@ R4. Magic's extracted Rg already holds the channel term
    Rsh_poly (extension + Wu/2) / (L Nf) plus the contacts.
    ``tests/test_extract.py::test_primitive_without_gate_port_fails`` checks
    that a primitive drawn without a G port fails extraction.
-:State: Covered by these two tests. The statement of the convention belongs
-   to the study document, which comes with the finger study.
+:State: Covered by these two tests and by
+   ``test_network_gate_resistance_against_hand_calculation`` on the study's
+   16-finger points. ``doc/finger_study.rst`` gives the mid-finger network
+   value beside the distributed Rsh W / (3 L).
 
 R5. Replica stacks always on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -265,6 +283,66 @@ R12. CI time over 60 minutes on 2 cores
    come with the finger study. At this stage, with no ngspice bench in CI,
    ``.ci/run`` took 38 s on two cores from a clean clone, as the README
    records. The timing is made again whenever benches are added.
+
+Findings of the finger study
+----------------------------
+
+Running the method on the extracted primitives gave two cases that the
+reviews had not simulated, since they used schematic-level devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - id
+     - finding
+     - state
+   * - F1
+     - The THz intercept misses the extracted gate resistance.
+     - covered for the study
+   * - F2
+     - The resistive netlist cannot carry the fT check.
+     - covered
+
+F1. The THz intercept misses the extracted gate resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: SKY130 gate poly is not silicided (48.2 ohm per square), so the
+   16-finger nlvt devices have 25.6 ohm of extracted gate network at 1.2 um
+   and 114 ohm at 10 um. Part of the gate wiring (3.5 fF in all at 1.2 um),
+   the strap and the poly bar, lies on the port side of that resistance and shunt it above about
+   1 / (2 pi Rg C), which falls inside the 0.2 to 2 THz window. The
+   intercept of Re(Z11 - Z12) against omega^-2 then reads 12.9 ohm at
+   1.2 um and 1.2 ohm at 10 um, and it falls with width as the reference
+   study's Rg does, for another reason. Taking it out of Z11 leaves most of
+   gm Rg Cgg in Cdg, and the fT check fails by up to 72 % at 10 um.
+:Fix: Rg for fmax and for Y^i is the extracted network from port G to all
+   gate terminals tied. The intercept is reported beside it.
+:Covered by: ``test_network_gate_resistance_against_hand_calculation``,
+   and the listed miss ``test_intercept_gives_the_extracted_gate_resistance``.
+:State: Covered for the study. The figures are in ``doc/finger_study.rst``.
+
+F2. The resistive netlist cannot carry the fT check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: On the netlists with resistance, with the network Rg taken out, the
+   fT check reads +6.4 % at 1.2 um for nlvt and +6.8 % for nnvt at tt. Two
+   causes are visible in the study's tables. Magic's ``extresist`` adds node
+   capacitance on top of the lumped figure (the README's known miss), which
+   scatters Cgg about its fitted line by about 1 fF. And omega_T Rg Cgg
+   exceeds 1 on the wider devices, where one series Rg no longer describes a
+   gate with wiring capacitance on both sides of it. The test structures
+   also bring their sources to one metal2 bus of 0.4 um across a 91 um
+   structure. At 0.125 ohm per square that is up to about 28 ohm of source
+   resistance on the devices furthest from the S label in a resistive
+   extraction, and in a first run on signoff's resistive netlist the nnvt gm at
+   10 um had fallen to 40 % of its schematic-level value.
+:Fix: The sign-off configuration extracts the structures with capacitance
+   only, where the worst error is 0.9 to 2.1 % over the corners. The study
+   characterises the resistive forms beside it and reports their errors.
+:Covered by: The spec rows ft_nlvt, ft_plvt and ft_nnvt, and the table of
+   ``doc/finger_study.rst``.
+:State: Covered.
 
 Second review
 -------------

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liens import study
 
-RESULTS = ("extraction.json", "extraction.txt")
+RESULTS = ("extraction.json", "extraction.txt", "timing.json", *(f"{device}.json" for device in study.DEVICES))
 
 
 def cores():
@@ -47,21 +47,46 @@ def run_study(args):
     folder.mkdir(parents=True, exist_ok=True)
     for name in RESULTS:
         (folder / name).unlink(missing_ok=True)
-    shutil.rmtree(folder / "extract", ignore_errors=True)
+    for name in ("extract", "sim"):
+        shutil.rmtree(folder / name, ignore_errors=True)
 
     print(f"liens study: {len(devices)} devices x {len(study.UNIT_WIDTHS)} unit widths, {jobs} workers", flush=True)
-    start = time.monotonic()
     try:
-        rows = study.run_extraction(devices, folder / "extract", jobs)
+        tables, timing = study.run_study(devices, folder, jobs, "python -m liens " + " ".join(args.argv))
     except study.PointError as error:
         print(f"liens study: {error}", file=sys.stderr)
         return 1
-    (folder / "extraction.json").write_text(json.dumps(rows, indent=1) + "\n")
-    text = study.table(rows)
-    (folder / "extraction.txt").write_text(text)
-    print(text, end="")
-    print(f"liens study: extraction of {len(rows)} points took {time.monotonic() - start:.1f} s;"
-          f" table in {folder / 'extraction.txt'}")
+    print(study.table(json.loads((folder / "extraction.json").read_text())), end="")
+    for device, result in tables.items():
+        print(f"liens study: {device}: Cp {result['cp_ff']:.2f} fF, drawn parasitic {result['drawn_parasitic_ff']:.2f} fF,"
+              f" worst fT error {result['ft_err_worst_pct']:+.2f} % at {result['ft_err_worst_width_um']:g} um")
+    print(f"liens study: extraction and extracted simulation took {timing['extracted_s']:.1f} s,"
+          f" the schematic-level sweeps {timing['schematic_s']:.1f} s, a ratio of {timing['ratio']:.1f}")
+    if args.doc:
+        from liens import report
+
+        written = report.write(tables, timing, Path(args.doc))
+        print(f"liens study: wrote {', '.join(str(path) for path in written)}")
+    return 0
+
+
+def run_bench(args):
+    """A signoff command bench: the method and the H21 check on the netlist that signoff hands over."""
+    from liens import extract, method, simulate
+
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        print(f"liens bench: {', '.join(missing)} not set; the bench runs under signoff", file=sys.stderr)
+        return 2
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"liens_{args.device}"
+    try:
+        figures = study.check_structure(args.device, netlist, [f'.include "{os.environ["SIGNOFF_HEADER"]}"'], folder)
+    except (extract.ExtractError, method.MethodError, simulate.SimulateError, OSError) as error:
+        print(f"liens bench {args.device}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
@@ -72,8 +97,13 @@ def main(argv=None):
     command.add_argument("devices", nargs="*", help=f"devices to run, each once (default: {' '.join(study.DEVICES)})")
     command.add_argument("--out", default="build/study", help="output folder (default build/study)")
     command.add_argument("--jobs", type=worker_count, default=None, help="workers, at least 1 (default: one a core)")
+    command.add_argument("--doc", help="folder for finger_study.rst and its figures (default: none written)")
     command.set_defaults(run=run_study)
+    command = commands.add_parser("bench", help="the fT check of one test structure, run by signoff")
+    command.add_argument("device", choices=study.DEVICES)
+    command.set_defaults(run=run_bench)
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     return args.run(args)
 
 

@@ -344,3 +344,14 @@ def capacitance_between(netlist, first, second):
     if not total > 0:
         raise ExtractError(f"{netlist.top}: no extracted capacitance between {first} and {second}")
     return total
+
+
+def kit_poly_sheet():
+    """Sheet resistance of gate poly in ohm, from the extract section of the kit's Magic technology file."""
+    path = magicrc().parent / "sky130A.tech"
+    if not path.is_file():
+        raise ExtractError(f"the kit's Magic technology file is missing: {path}")
+    match = re.search(r"^\s*resist\s+\(allpolynonres\)/active\s+([0-9.]+)", path.read_text(), re.M)
+    if not match:
+        raise ExtractError(f"{path} gives no sheet resistance for poly")
+    return float(match.group(1)) / 1000

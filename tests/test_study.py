@@ -134,3 +134,21 @@ def test_setup_needs_no_signoff(tmp_path):
                          capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stderr
     assert (tmp_path / "venv" / ".installed").is_file()
+
+
+def test_bench_outside_signoff_is_refused(capsys, monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert cli.main(["bench", "nlvt"]) == 2
+    assert "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR not set" in capsys.readouterr().err
+
+
+def test_bench_on_a_garbled_netlist_fails(capsys, monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt liens_sweep_nlvt G1 D1 S B\nQ1 a b c npn\n.ends\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cli.main(["bench", "nlvt"]) == 1
+    assert "unparsed line" in capsys.readouterr().err
