@@ -139,7 +139,7 @@ R3. Rg intercept window too low
    2 THz. The schematic-level device stays under 1 ohm at every width, and a
    negative intercept is an error. On the netlists with resistance the
    intercept fails in a way this finding did not foresee (F1 below), and the
-   shorted-gate intercept reaches 2.8 ohm at 1.2 um, so the 1 ohm and 5 %
+   shorted-gate intercept reaches 2.78 ohm at 1.2 um, so the 1 ohm and 5 %
    checks are listed misses in ``tests/test_finger.py``.
 
 R4. Magic's extracted Rg already holds the channel term
@@ -312,10 +312,12 @@ F1. The THz intercept misses the extracted gate resistance
    and 114 ohm at 10 um. Part of the gate wiring (3.5 fF in all at 1.2 um),
    the strap and the poly bar, lies on the port side of that resistance and shunt it above about
    1 / (2 pi Rg C), which falls inside the 0.2 to 2 THz window. The
-   intercept of Re(Z11 - Z12) against omega^-2 then reads 12.9 ohm at
-   1.2 um and 1.2 ohm at 10 um, and it falls with width as the reference
+   intercept of Re(Z11 - Z12) against omega^-2 then reads 13.3 ohm at
+   1.2 um and 1.6 ohm at 10 um, and it falls with width as the reference
    study's Rg does, for another reason. Taking it out of Z11 leaves most of
-   gm Rg Cgg in Cdg, and the fT check fails by up to 72 % at 10 um.
+   gm Rg Cgg in Cdg. In a first run with the intercept taken out, Cdg at
+   10 um read 1565 fF against a Cgg of 220 fF, and the model fT was
+   undefined.
 :Fix: Rg for fmax and for Y^i is the extracted network from port G to all
    gate terminals tied. The intercept is reported beside it.
 :Covered by: ``test_network_gate_resistance_against_hand_calculation``,

@@ -65,7 +65,11 @@ def run_study(args):
     if args.doc:
         from liens import report
 
-        written = report.write(tables, timing, Path(args.doc))
+        try:
+            written = report.write(tables, timing, Path(args.doc))
+        except report.ReportError as error:
+            print(f"liens study: {error}", file=sys.stderr)
+            return 1
         print(f"liens study: wrote {', '.join(str(path) for path in written)}")
     return 0
 

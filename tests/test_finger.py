@@ -92,7 +92,7 @@ def test_network_gate_resistance_against_hand_calculation(nlvt):
 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss: the gate strap and poly bar wiring sits on the port side of Rg and shunts it inside the "
-    "0.2 to 2 THz window, so the intercept reads 12.9 ohm at 1.2 um and 1.2 ohm at 10 um against 25.6 and "
+    "0.2 to 2 THz window, so the intercept reads 13.3 ohm at 1.2 um and 1.6 ohm at 10 um against 25.6 and "
     "114 ohm of extracted network; the study takes Rg from the network"))
 def test_intercept_gives_the_extracted_gate_resistance(nlvt):
     for row in nlvt["rows"]:
@@ -100,7 +100,7 @@ def test_intercept_gives_the_extracted_gate_resistance(nlvt):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the intercept with the gate resistors shorted is 2.8 ohm at 1.2 um, over the 1 ohm of R3, "
+    "listed miss: the intercept with the gate resistors shorted is 2.78 ohm at 1.2 um, over the 1 ohm of R3, "
     "because the source and drain resistance stays in the netlist"))
 def test_shorted_gate_intercept_is_under_1_ohm(nlvt):
     for row in nlvt["rows"]:

@@ -18,7 +18,7 @@ Each command sets up a fresh machine of the project's kind first: Debian package
 1. The pytest summary.
 2. The GDS files that `layout/liens_sweep.py` wrote.
 3. The pending list, headed `signoff/pending:`.
-4. `signoff lock`, which compares the limits files and the pending list under `signoff/` with the locked copies in `../shared/lock/signoff`. A limits file that differs, or a pending row that the lock does not allow, fails here.
+4. `signoff lock`, which compares the limits files and the pending list under `signoff/` with the locked copies of the specification. A limits file that differs, or a pending row that the lock does not allow, fails here.
 5. `signoff run`, whose last line is the verdict and the last line of `make check`.
 
 On a clean clone with an empty HOME, `.ci/run` took 38 s on two cores (`taskset -c 0,1`), set-up of the virtual environment included, and `make study` then took 5 s on eight cores.
@@ -154,8 +154,8 @@ Magic ties each finger's gate at its middle, so one finger adds Rsh_poly (extens
 |---|---|---|
 | `tests/test_extract.py::test_resistive_netlist_keeps_the_gate_wiring` | `extresist` in Magic 8.3.629 writes a capacitance to substrate for every node it makes, on top of the lumped capacitance of the whole net, and on the gate it counts the poly over the channel as wiring. In the two extractions that `make study` makes of liens_nlvt_l0p15_w10_nf16, the gate net has 7.2 fF to the body with `extresist` and 2.3 fF without it. | The resistive netlist overstates Cgb, by an amount that grows with unit width. The gate wiring figure of the study comes from the extraction without resistance, and Cp and the fT check are taken from the netlists without resistance. |
 | `tests/test_finger.py::test_schematic_device_lands_within_1p5_percent_of_h21[plvt]` | At schematic level, plvt's model fT reads -1.69 % at 1.2 um and +2.15 % at 3 um against fT_H21, outside the 1.5 % of R1. | The row ft_plvt holds with 3 % at every corner. The error comes from the fit of Cgg against unit width, not from the Cdg form. |
-| `tests/test_finger.py::test_intercept_gives_the_extracted_gate_resistance` | On the netlists with resistance, the reference study's 0.2 to 2 THz intercept reads 12.9 ohm at 1.2 um and 1.2 ohm at 10 um for nlvt, against 25.6 and 114 ohm of extracted network. The port-side gate wiring shunts Rg inside the window. | Rg for fmax and for Y^i comes from the extracted network. |
-| `tests/test_finger.py::test_shorted_gate_intercept_is_under_1_ohm` | With the gate resistors shorted, the intercept is 2.8 ohm at 1.2 um, over the 1 ohm of R3, because source and drain resistance stay in the netlist. | The schematic-level device, with no resistance at all, stays under 1 ohm at every width, as `test_device_without_gate_resistance_has_an_intercept_under_1_ohm` checks. |
+| `tests/test_finger.py::test_intercept_gives_the_extracted_gate_resistance` | On the netlists with resistance, the reference study's 0.2 to 2 THz intercept reads 13.3 ohm at 1.2 um and 1.6 ohm at 10 um for nlvt, against 25.6 and 114 ohm of extracted network. The port-side gate wiring shunts Rg inside the window. | Rg for fmax and for Y^i comes from the extracted network. |
+| `tests/test_finger.py::test_shorted_gate_intercept_is_under_1_ohm` | With the gate resistors shorted, the intercept is 2.78 ohm at 1.2 um, over the 1 ohm of R3, because source and drain resistance stay in the netlist. | The schematic-level device, with no resistance at all, stays under 1 ohm at every width, as `test_device_without_gate_resistance_has_an_intercept_under_1_ohm` checks. |
 | `tests/test_finger.py::test_gate_resistance_agrees_with_the_shorted_difference` | Re(Z11 - Z12) with and without gate resistors differs by 21.1 ohm at 1.2 um, 18 % under the 25.6 ohm network, because part of the gate capacitance lies on the port side of Rg. | The network value is checked against the hand figure Rsh_poly (extension + Wu/2) / (L Nf) instead. |
 
 Each test stays in as an expected failure (strict), so CI passes while the miss stands and fails once it is mended. The figures are from the tt runs of `make study` and of the tests on this stage's tree.
