@@ -2,10 +2,10 @@ import math
 import os
 import re
 import shutil
-import signal
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from liens import process
 
 MAGIC_TIMEOUT = 900
 
@@ -116,27 +116,13 @@ def extract(gds, top, folder, ports=("G", "D", "S", "B"), gate_ports=("G",), mag
         output.unlink()
     (folder / "extract.tcl").write_text(script(gds, top, output.name, resistance))
 
-    # Magic runs in a session of its own, so that a time-out kills whatever it started
-    # too. A child left running would hold the output pipes open and stall the read.
     log = folder / "magic.out"
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"]
-    try:
-        process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
-    except OSError as error:
-        raise ExtractError(f"magic could not be started ({magic!r}): {error.strerror}") from None
-    try:
-        text, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        text, _ = process.communicate()
-        log.write_text(text)
-        raise ExtractError(f"magic did not finish {top} within {timeout} s; see {log}") from None
-    log.write_text(text)
-    if process.returncode < 0:
-        raise ExtractError(f"magic was killed by signal {-process.returncode} on {top}; see {log}")
-    if process.returncode != 0:
-        raise ExtractError(f"magic exited {process.returncode} on {top}; see {log}")
+    status, text = process.run_logged(command, folder, log, timeout, ExtractError, "magic", top)
+    if status < 0:
+        raise ExtractError(f"magic was killed by signal {-status} on {top}; see {log}")
+    if status != 0:
+        raise ExtractError(f"magic exited {status} on {top}; see {log}")
     judge_log(text, gds, top, log)
 
     if not output.is_file() or output.stat().st_size == 0:

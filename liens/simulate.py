@@ -1,12 +1,12 @@
 import os
 import re
 import shutil
-import signal
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from liens import process
 
 NGSPICE_TIMEOUT = 1800
 START_HZ = 10e6
@@ -129,22 +129,10 @@ def run(text, folder, ngspice="ngspice", timeout=None):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     log = folder / "ngspice.out"
-    try:
-        process = subprocess.Popen([ngspice, "-b", "deck.spice"], cwd=folder, stdin=subprocess.DEVNULL,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment,
-                                   start_new_session=True)
-    except OSError as error:
-        raise SimulateError(f"ngspice could not be started ({ngspice!r}): {error.strerror}") from None
-    try:
-        output, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        output, _ = process.communicate()
-        log.write_text(output)
-        raise SimulateError(f"ngspice did not finish within {timeout} s; see {log}") from None
-    log.write_text(output)
-    if process.returncode != 0:
-        raise SimulateError(f"ngspice exited {process.returncode}; see {log}")
+    status, output = process.run_logged([ngspice, "-b", "deck.spice"], folder, log, timeout, SimulateError, "ngspice",
+                                        env=environment)
+    if status != 0:
+        raise SimulateError(f"ngspice exited {status}; see {log}")
     problem = ERRORS.search(output)
     if problem:
         raise SimulateError(f"ngspice reported {problem.group(1).strip()!r}; see {log}")

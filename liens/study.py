@@ -147,9 +147,7 @@ def check_structure(device, netlist, header, folder):
     """
     import json
 
-    from liens import extract
-
-    from liens import simulate
+    from liens import extract, simulate
 
     parsed = extract.parse(Path(netlist).read_text(), sweep_name(device))
     sweep = structure_sweep(device, netlist)
