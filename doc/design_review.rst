@@ -66,7 +66,7 @@ Findings
    * - R12
      - CI took over 60 minutes on 2 cores.
      - high on 2 cores
-     - open
+     - covered
 
 The primitives (``liens/primitives.py``) and the Magic extraction
 (``liens/extract.py``) exist. The three test structures liens_sweep_nlvt,
@@ -279,10 +279,13 @@ R12. CI time over 60 minutes on 2 cores
    analyses in a ``.control`` loop. Stretch rows run at four corners and the
    bench lengths are trimmed. CI is timed once under ``taskset -c 0,1``.
 :Covered by: The wall time in the CI log, and the recorded 2-core timing.
-:State: Open. The deck with one process per device and the study benches
-   come with the finger study. At this stage, with no ngspice bench in CI,
-   ``.ci/run`` took 38 s on two cores from a clean clone, as the README
-   records. The timing is made again whenever benches are added.
+:State: Covered. The test structures take one ngspice process per device and
+   corner, three AC runs each on the netlist without resistance, since its
+   devices share only ideal source and body nodes. The study's points take
+   one process per device for all of their forms. On a clean clone with an
+   empty HOME, ``.ci/run`` took 131 s under ``taskset -c 0,1``, with 88 s
+   of pytest and the nine sign-off benches and the fault in 14 s. The
+   timing is made again whenever benches are added.
 
 Findings of the finger study
 ----------------------------
