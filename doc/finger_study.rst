@@ -17,13 +17,11 @@ SKY130 devices that LIENS draws and extracts.
    * - command
      - ``python -m liens study --doc doc``
    * - started
-     - 2026-12-25 07:12 UTC
+     - 2026-12-25 07:18 UTC
    * - commit
-     - 6517f39
+     - 06b2604
    * - uncommitted changes
-     - yes
-
-The tree had uncommitted changes when the run started, so the commit alone does not reproduce it.
+     - no
 
 The devices and the sweep
 -------------------------
@@ -640,12 +638,12 @@ the difference of the two intercepts.
 .. figure:: finger_study/cgg.png
    :alt: Cgg against unit width: the extracted points, their fit line and the schematic-level points
 
-   Cgg against unit width: the extracted points, their fit line and the schematic-level points. From the run of 2026-12-25 07:12 UTC at commit 6517f39, with uncommitted changes in the tree.
+   Cgg against unit width: the extracted points, their fit line and the schematic-level points. From the run of 2026-12-25 07:18 UTC at commit 06b2604, from a clean tree.
 
 .. figure:: finger_study/gm.png
    :alt: gm and gm per unit width against unit width, with the kit's bin edges dotted
 
-   gm and gm per unit width against unit width, with the kit's bin edges dotted. From the run of 2026-12-25 07:12 UTC at commit 6517f39, with uncommitted changes in the tree.
+   gm and gm per unit width against unit width, with the kit's bin edges dotted. From the run of 2026-12-25 07:18 UTC at commit 06b2604, from a clean tree.
 
 Where fT and fmax peak
 ----------------------
@@ -708,12 +706,12 @@ The formula reads above the unity crossing of U at every point, by 12 to 104 %.
 .. figure:: finger_study/ft.png
    :alt: fT against unit width: the H21 crossing, the Cdg form and equation 1
 
-   fT against unit width: the H21 crossing, the Cdg form and equation 1. From the run of 2026-12-25 07:12 UTC at commit 6517f39, with uncommitted changes in the tree.
+   fT against unit width: the H21 crossing, the Cdg form and equation 1. From the run of 2026-12-25 07:18 UTC at commit 06b2604, from a clean tree.
 
 .. figure:: finger_study/fmax.png
    :alt: fmax against unit width: the unity crossing of U and the formula
 
-   fmax against unit width: the unity crossing of U and the formula. From the run of 2026-12-25 07:12 UTC at commit 6517f39, with uncommitted changes in the tree.
+   fmax against unit width: the unity crossing of U and the formula. From the run of 2026-12-25 07:18 UTC at commit 06b2604, from a clean tree.
 
 Why SKY130 differs from the reference study
 -------------------------------------------
@@ -1127,7 +1125,7 @@ nnvt gate resistance
 .. figure:: finger_study/rg.png
    :alt: Re(Z11 - Z12) against omega^-2 for the narrowest and widest device, with and without gate resistors; the fit window 200 GHz to 2 THz is shaded and each fit line is drawn to omega^-2 = 0
 
-   Re(Z11 - Z12) against omega^-2 for the narrowest and widest device, with and without gate resistors; the fit window 200 GHz to 2 THz is shaded and each fit line is drawn to omega^-2 = 0. From the run of 2026-12-25 07:12 UTC at commit 6517f39, with uncommitted changes in the tree.
+   Re(Z11 - Z12) against omega^-2 for the narrowest and widest device, with and without gate resistors; the fit window 200 GHz to 2 THz is shaded and each fit line is drawn to omega^-2 = 0. From the run of 2026-12-25 07:18 UTC at commit 06b2604, from a clean tree.
 
 The fT check
 ------------
@@ -1542,6 +1540,6 @@ neighbours. At 4 um the change is no larger than elsewhere in the sweep.
 Run time
 --------
 
-On 8 workers, extraction and the simulation of the extracted netlists of 33 points took 24.0 s of wall time.
-The same points at schematic level took 5.1 s, so the extracted flow took 4.72 times as long. These are
+On 8 workers, extraction and the simulation of the extracted netlists of 33 points took 32.0 s of wall time.
+The same points at schematic level took 7.5 s, so the extracted flow took 4.28 times as long. These are
 benchmark figures of that run on that machine and that many workers, not a limit.
