@@ -62,7 +62,7 @@ Findings
    * - R11
      - LIENS could not size the devices of the column.
      - medium
-     - open
+     - partly covered
    * - R12
      - CI took over 60 minutes on 2 cores.
      - high on 2 cores
@@ -266,7 +266,13 @@ R11. LIENS could not size the column's devices
    ``sizing/cim_column.toml`` with a pick or a stated rule.
 :Covered by: A test that an uncharacterised L is refused, and the sizing
    report comparing the predictions with the extracted column.
-:State: Open. It comes with the column's cells.
+:State: Partly covered. The nsvt and psvt primitives and ``liens size``
+   are built. ``tests/test_sizing.py`` refuses an L outside the model's
+   bins, a width no finger count reaches and a bias outside the device's
+   rating, and holds the Cgg of nsvt at L = 1 um within 10 % of the kit's
+   operating point plus Magic's gate wiring for 1, 2 and 4 fingers.
+   ``sizing/cim_column.toml`` and the sizing report against the extracted
+   column come with the column's cells.
 
 R12. CI time over 60 minutes on 2 cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -348,6 +354,37 @@ F2. The resistive netlist cannot carry the fT check
 :Covered by: The spec rows ft_nlvt, ft_plvt and ft_nnvt, and the table of
    ``doc/finger_study.rst``.
 :State: Covered.
+
+Review of the landed primitives
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - id
+     - finding
+     - state
+   * - P1
+     - Cells built of ringed primitives exceed the area.
+     - covered for the primitives
+
+P1. Cells built of ringed primitives exceed the area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Case: A single nlvt finger of 0.42 x 0.15 um drawn with its tap ring
+   measures 8.2 um^2. An 8T cell of eight such devices is over 60 um^2, and
+   the 16 rows alone would use 1000 um^2 of the 2500 um^2 limit.
+:Fix: The drawer also draws a device without its ring (``body="none"``),
+   and ``draw_tap`` places a tap beside it. The cells share diffusion and
+   take their body from one tap per row or per pair of cells.
+:Covered by: The test structures liens_ringless_nlvt, liens_ringless_plvt,
+   liens_ringless_nnvt, liens_ringless_nsvt and liens_ringless_psvt in
+   ``signoff/liens_devices.toml``, each 4 fingers of 0.42 um with a tap,
+   which pass drc, lvs and pex at 5.2 to 8.1 um^2, and the ringless tests of
+   ``tests/test_primitives.py`` and ``tests/test_structures.py``. The area
+   row of the column and the cells' extracted sizes come with the cells.
+:State: Covered for the primitives.
 
 Second review
 -------------

@@ -6,10 +6,11 @@ from liens import structures, study
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the GDS of the finger-study test structures")
+    parser = argparse.ArgumentParser(
+        description="write the GDS of the finger-study sweeps of the named devices and of every ringless structure")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     parser.add_argument("devices", nargs="*", metavar="device",
-                        help=f"each of {', '.join(study.DEVICES)} (default: all)")
+                        help=f"sweeps of each of {', '.join(study.DEVICES)} (default: all)")
     args = parser.parse_args()
     unknown = [device for device in args.devices if device not in study.DEVICES]
     if unknown:
@@ -18,8 +19,9 @@ def main():
     if folder.exists() and not folder.is_dir():
         parser.error(f"--out {folder} is a file, not a folder")
     folder.mkdir(parents=True, exist_ok=True)
-    for device in dict.fromkeys(args.devices or study.DEVICES):
-        layout, top = structures.sweep_layout(device)
+    built = [structures.sweep_layout(device) for device in dict.fromkeys(args.devices or study.DEVICES)]
+    built += [structures.ringless_layout(device) for device in structures.ringless_devices()]
+    for layout, top in built:
         path = folder / f"{top.name}.gds"
         layout.write(str(path))
         print(f"wrote {path}")

@@ -94,6 +94,38 @@ def run_bench(args):
     return 0
 
 
+def bias_pair(text):
+    try:
+        vgs, vds = (float(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not VGS,VDS in volts, such as 1.2,0.6") from None
+    return vgs, vds
+
+
+def run_size(args):
+    from liens import extract, method, simulate, sizing
+    from liens.primitives import DrawError
+
+    request = sizing.Request(args.device, args.l, args.width, *args.bias, kit=args.kit)
+    try:
+        sizing.check(request, args.objective)
+    except sizing.SizeError as error:
+        print(f"liens size: {error}", file=sys.stderr)
+        return 2
+    print(f"liens size: {args.device} L = {args.l:g} um, W = {args.width:g} um at Vgs = {args.bias[0]:g} V,"
+          f" Vds = {args.bias[1]:g} V, tt, 27 C; objective {args.objective}", flush=True)
+    try:
+        rows, chosen, state = sizing.size(request, args.objective, Path(args.cache), args.jobs or cores())
+    except (sizing.SizeError, extract.ExtractError, method.MethodError, simulate.SimulateError, DrawError,
+            OSError) as error:
+        print(f"liens size: {error}", file=sys.stderr)
+        return 1
+    if state == "cached":
+        print(f"liens size: from the cache in {args.cache}")
+    print(sizing.table(rows, chosen, args.objective), end="")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="liens", description="LIENS: MOS primitives sized from extracted layout")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -103,11 +135,30 @@ def main(argv=None):
     command.add_argument("--jobs", type=worker_count, default=None, help="workers, at least 1 (default: one a core)")
     command.add_argument("--doc", help="folder for finger_study.rst and its figures (default: none written)")
     command.set_defaults(run=run_study)
+    command = commands.add_parser("size", help="characterise every fingering of a device and pick one")
+    command.add_argument("device")
+    command.add_argument("--l", type=float, required=True, help="gate length in um")
+    command.add_argument("--width", type=float, required=True, help="total width in um")
+    command.add_argument("--bias", type=bias_pair, required=True, help="VGS,VDS in volts")
+    command.add_argument("--objective", default="ft", help="ft, fmax, cin or gm_per_cin (default ft)")
+    command.add_argument("--kit", default="sky130")
+    command.add_argument("--jobs", type=worker_count, default=None, help="workers, at least 1 (default: one a core)")
+    command.add_argument("--cache", default="build/size", help="cache folder (default build/size)")
+    command.set_defaults(run=run_size)
     command = commands.add_parser("bench", help="the fT check of one test structure, run by signoff")
     command.add_argument("device", choices=study.DEVICES)
     command.set_defaults(run=run_bench)
-    args = parser.parse_args(argv)
-    args.argv = list(sys.argv[1:] if argv is None else argv)
+    words = list(sys.argv[1:] if argv is None else argv)
+
+    # argparse takes "-1.2,-0.6" for an option, so a p-type bias is joined to its flag
+    joined = []
+    for word in words:
+        if joined and joined[-1] == "--bias" and word.startswith("-"):
+            joined[-1] = f"--bias={word}"
+        else:
+            joined.append(word)
+    args = parser.parse_args(joined)
+    args.argv = words
     return args.run(args)
 
 

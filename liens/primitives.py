@@ -9,6 +9,8 @@ import klayout.db as kdb
 from liens import tech as techfile
 
 GATE_STYLES = ("one_side", "both_sides")
+BODY_STYLES = ("ring", "none")
+TAP_SIDES = ("left", "right")
 CELL_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
@@ -38,6 +40,15 @@ class Primitive:
     poly_contacts: int
     stripes: list = field(default_factory=list)
     layout: kdb.Layout = None
+    kit: str = "sky130"
+    body: str = "ring"
+    # The device's own source and drain implant, and its nwell and thick-oxide
+    # boxes where it has them. A ringless device has no ring boxes; its body tap
+    # goes left or right of it, with the tap diffusion at or beyond tap_edges[side].
+    implant: kdb.Box = None
+    well: kdb.Box = None
+    oxide: kdb.Box = None
+    tap_edges: dict = field(default_factory=dict)
 
     def terminal_stripes(self, terminal):
         return [box for index, box in enumerate(self.stripes) if stripe_terminal(index) == terminal]
@@ -51,7 +62,7 @@ def _snap_down(value, grid):
     return (value // grid) * grid
 
 
-def check_request(device, l, unit_width, fingers, gate, kit):
+def check_request(device, l, unit_width, fingers, gate, kit, body="ring"):
     """Raise DrawError for any request the drawer refuses, before anything is drawn.
 
     Return the kit, the device table, L and unit width in database units and
@@ -66,6 +77,8 @@ def check_request(device, l, unit_width, fingers, gate, kit):
     spec = tech.devices[device]
     if gate not in GATE_STYLES:
         raise DrawError(f"gate must be one of {', '.join(GATE_STYLES)}, not {gate!r}")
+    if not isinstance(body, str) or body not in BODY_STYLES:
+        raise DrawError(f"body must be one of {', '.join(BODY_STYLES)}, not {body!r}")
     if not isinstance(fingers, numbers.Integral) or isinstance(fingers, bool) or fingers < 1:
         raise DrawError(f"fingers must be a whole number of at least 1, not {fingers!r}")
     fingers = int(fingers)
@@ -88,10 +101,9 @@ def check_request(device, l, unit_width, fingers, gate, kit):
     ):
         low, high = spec[key]
         if not tech.nm(low) <= units <= tech.nm(high):
-            raise DrawError(
-                f"{device}: {what} {value} um is outside {low} to {high} um, "
-                f"the range that the bins of {spec['model']} cover ({key})"
-            )
+            where = (f"the range where {spec['model']} simulates, since {spec['range_reason']}"
+                     if "range_reason" in spec else f"the range that the bins of {spec['model']} cover")
+            raise DrawError(f"{device}: {what} {value} um is outside {low:g} to {high:g} um, {where} ({key})")
     return tech, spec, l_units, width_units, fingers
 
 
@@ -110,16 +122,20 @@ def _grid_point(tech, name, value):
     return int(point)
 
 
-def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=None, name=None, ports=True):
+def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=None, name=None, ports=True,
+         body="ring"):
     """Draw a multi-finger MOS primitive and return its klayout.db cell.
 
     Fingers alternate source and drain, source first; with an even finger count
     the source is at both ends. The gate poly bar is at the bottom, and with
     gate="both_sides" a second bar at the top is fed from metal1 rails at both
     ends. Source leaves at the top on a metal1 strap, drain on a metal2 strap
-    just below it. The body is a tap ring.
+    just below it. With body="ring" the body is a tap ring and port B lies on
+    it. With body="none" no tap is drawn and B is not labelled; the caller
+    places a tap beside the device, with draw_tap or from the record's implant,
+    well, oxide and tap_edges.
     """
-    tech, spec, l, width, fingers = check_request(device, l, unit_width, fingers, gate, kit)
+    tech, spec, l, width, fingers = check_request(device, l, unit_width, fingers, gate, kit, body)
     if not isinstance(ports, bool):
         raise DrawError(f"ports must be True or False, not {ports!r}")
     if layout is None:
@@ -130,7 +146,7 @@ def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=N
     elif not math.isclose(layout.dbu, tech.dbu):
         raise DrawError(f"the layout's database unit is {layout.dbu} um, and {kit} is drawn in {tech.dbu} um")
     if name is None:
-        name = _name(tech, device, l, width, fingers, gate)
+        name = _name(tech, device, l, width, fingers, gate, body)
     elif not isinstance(name, str) or not CELL_NAME.fullmatch(name):
         raise DrawError(f"cell name {name!r} must be a letter followed by letters, digits or underscores")
 
@@ -139,9 +155,10 @@ def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=N
         raise DrawError(f"the layout already holds {name}; place that cell again or pass another name=")
 
     cell = layout.create_cell(name)
-    primitive = _draw(tech, spec, device, cell, l, width, fingers, gate, ports)
+    primitive = _draw(tech, spec, device, cell, l, width, fingers, gate, ports, body)
     # the record holds the layout, so that a cell returned alone stays valid
     primitive.layout = layout
+    primitive.kit = kit
     _primitives[(id(layout), cell.cell_index())] = primitive
     return cell
 
@@ -157,13 +174,13 @@ def described(cell):
         raise DrawError(f"{cell.name} was not drawn by primitives.draw") from None
 
 
-def cell_name(device, l, unit_width, fingers, gate="one_side", kit="sky130"):
+def cell_name(device, l, unit_width, fingers, gate="one_side", kit="sky130", body="ring"):
     """The name that draw() gives a request, refused as draw() would refuse it."""
-    tech, _, l, width, fingers = check_request(device, l, unit_width, fingers, gate, kit)
-    return _name(tech, device, l, width, fingers, gate)
+    tech, _, l, width, fingers = check_request(device, l, unit_width, fingers, gate, kit, body)
+    return _name(tech, device, l, width, fingers, gate, body)
 
 
-def _name(tech, device, l, width, fingers, gate):
+def _name(tech, device, l, width, fingers, gate, body):
     # Lengths are written from whole database units in fixed point, so that no
     # name carries an exponent, a sign or a rounded figure.
     def text(units):
@@ -171,10 +188,11 @@ def _name(tech, device, l, width, fingers, gate):
         return f"{value:f}".replace(".", "p")
 
     side = "" if gate == "one_side" else "_2g"
-    return f"liens_{device}_l{text(l)}_w{text(width)}_nf{fingers}{side}"
+    ring = "" if body == "ring" else "_ringless"
+    return f"liens_{device}_l{text(l)}_w{text(width)}_nf{fingers}{side}{ring}"
 
 
-def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
+def _draw(tech, spec, device, cell, l, width, fingers, gate, ports, body):
     layout = cell.layout()
     grid = tech.nm(tech.grid)
     r = tech.rule
@@ -304,39 +322,69 @@ def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
         box("poly", left, bar_top, left + l, poly_top)
     gate_strap = box("met1", strap_left, strap_bottom, strap_right, strap_top)
 
-    # tap ring around every shape drawn so far
+    # every shape drawn so far
     extent = kdb.Region(cell.begin_shapes_rec(layer["met1"])).bbox()
     for name in ("poly", "li", "met2", "npc", "diff"):
         extent += kdb.Region(cell.begin_shapes_rec(layer[name])).bbox()
-    inner = extent.enlarged(tech.margin("ring_clearance"), tech.margin("ring_clearance"))
-    inner = kdb.Box(
-        _snap_down(inner.left, grid), _snap_down(inner.bottom, grid),
-        -_snap_down(-inner.right, grid), -_snap_down(-inner.top, grid),
-    )
-    ring_width = contact + 2 * r("licon.5c")
-    outer = inner.enlarged(ring_width, ring_width)
-    _ring(tech, box, inner, outer)
-    ring_pin = kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom)
+    marker = diffusion.enlarged(r("lvtn.4b"), r("lvtn.4b"))
+
+    if body == "ring":
+        # tap ring around the device
+        inner = extent.enlarged(tech.margin("ring_clearance"), tech.margin("ring_clearance"))
+        inner = kdb.Box(
+            _snap_down(inner.left, grid), _snap_down(inner.bottom, grid),
+            -_snap_down(-inner.right, grid), -_snap_down(-inner.top, grid),
+        )
+        ring_width = contact + 2 * r("licon.5c")
+        outer = inner.enlarged(ring_width, ring_width)
+        _ring(tech, box, inner, outer)
+        ring_pin = kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom)
+        enclosure = r("nsd.5a")
+        implant = inner.enlarged(-enclosure, -enclosure)
+        ring_implant = kdb.Region(outer.enlarged(enclosure, enclosure)) - kdb.Region(implant)
+        beyond = outer.enlarged(tech.margin("well_enclosure"), tech.margin("well_enclosure"))
+        well = beyond if spec["polarity"] == "p" else None
+        oxide = beyond if spec["thick_oxide"] else None
+        tap_edges = {}
+    else:
+        inner = outer = ring_pin = ring_implant = None
+
+        # The implant reaches nsd.7 past the diffusion at the ends, so that a
+        # tap's opposite implant may abut it there; above and below it keeps
+        # nsd.5a, which licon.9 needs to the p device's poly contacts.
+        end = max(r("nsd.5a"), r("nsd.7"))
+        implant = kdb.Box(
+            diffusion.left - end, diffusion.bottom - r("nsd.5a"), diffusion.right + end, diffusion.top + r("nsd.5a"),
+        )
+        well = None
+        if spec["polarity"] == "p":
+            reach = max(r("difftap.8"), r("lvtn.4b"))
+            well = _at_least(diffusion.enlarged(reach, reach), r("nwell.1"), grid)
+            # lvtn.10: nwell encloses lvtn by 0.38 um unless their edges coincide
+            marker = well
+        oxide = None
+        if spec["thick_oxide"]:
+            oxide = extent + diffusion.enlarged(r("difftap.22"), r("difftap.22"))
+
+        # nearest tap diffusion edge on each side
+        clearances = [(diffusion, r(spec["tap_rule"])), (implant, r("nsd.7"))]
+        for name, rule in (("poly", "poly.5"), ("li", "li.3"), ("met1", "m1.2")):
+            clearances.append((kdb.Region(cell.begin_shapes_rec(layer[name])).bbox(), r(rule)))
+        tap_edges = {
+            "left": _snap_down(min(shape.left - gap for shape, gap in clearances), grid),
+            "right": -_snap_down(-max(shape.right + gap for shape, gap in clearances), grid),
+        }
 
     # implants, wells and device markers
-    implant = r("nsd.5a")
-    interior = inner.enlarged(-implant, -implant)
-    ring_implant = kdb.Region(outer.enlarged(implant, implant)) - kdb.Region(interior)
-    if spec["polarity"] == "n":
-        box("nsdm", interior.left, interior.bottom, interior.right, interior.top)
-        cell.shapes(layer["psdm"]).insert(ring_implant)
-    else:
-        box("psdm", interior.left, interior.bottom, interior.right, interior.top)
-        cell.shapes(layer["nsdm"]).insert(ring_implant)
-        well = outer.enlarged(tech.margin("well_enclosure"), tech.margin("well_enclosure"))
+    own, opposite = ("nsdm", "psdm") if spec["polarity"] == "n" else ("psdm", "nsdm")
+    box(own, implant.left, implant.bottom, implant.right, implant.top)
+    if ring_implant is not None:
+        cell.shapes(layer[opposite]).insert(ring_implant)
+    if well is not None:
         box("nwell", well.left, well.bottom, well.right, well.top)
-    marker = diffusion.enlarged(r("lvtn.4b"), r("lvtn.4b"))
     for name in spec["layers"]:
-        if name == "hvi":
-            well = outer.enlarged(tech.margin("well_enclosure"), tech.margin("well_enclosure"))
-            box("hvi", well.left, well.bottom, well.right, well.top)
-        else:
-            box(name, marker.left, marker.bottom, marker.right, marker.top)
+        shape = oxide if name == "hvi" else marker
+        box(name, shape.left, shape.bottom, shape.right, shape.top)
 
     middle_drain = stripes[2 * ((fingers + 1) // 4) + 1] if fingers > 1 else stripes[1]
     drain_pin = kdb.Box(middle_drain.left, max(middle_drain.bottom, 0), middle_drain.right, middle_drain.top)
@@ -344,14 +392,101 @@ def _draw(tech, spec, device, cell, l, width, fingers, gate, ports):
         label(cell, tech, "G", gate_strap)
         label(cell, tech, "D", drain_pin)
         label(cell, tech, "S", source_strap)
-        label(cell, tech, "B", ring_pin)
+        if ring_pin is not None:
+            label(cell, tech, "B", ring_pin)
 
     return Primitive(
         device=device, model=spec["model"], l=l, unit_width=width, fingers=fingers, gate=gate,
         stripe_width=stripe, pitch=pitch, diffusion=diffusion, ring_outer=outer, ring_inner=inner,
         gate_strap=gate_strap, source_strap=source_strap, drain_pin=drain_pin, ring_pin=ring_pin,
-        poly_contacts=poly_contacts, stripes=stripes,
+        poly_contacts=poly_contacts, stripes=stripes, body=body, implant=implant, well=well, oxide=oxide,
+        tap_edges=tap_edges,
     )
+
+
+def _at_least(box, size, grid):
+    """A box grown about its centre to at least size in both directions, on the grid."""
+    grow_x = -(-max(0, size - box.width()) // (2 * grid)) * grid
+    grow_y = -(-max(0, size - box.height()) // (2 * grid)) * grid
+    return box.enlarged(grow_x, grow_y)
+
+
+def draw_tap(cell, side="left", ports=True):
+    """Draw the body tap of a ringless primitive into its cell and return the tap's metal1 box.
+
+    The tap is a ptap for an n device and an ntap for a p device, as tall as the
+    diffusion, with its diffusion edge at the record's tap edge on that side.
+    Its implant abuts the device's implant, and the nwell of a p device and the
+    thick oxide of a thick-oxide device grow over it. Its local interconnect and
+    metal1 lie inside its diffusion across, which tap_edges assumes. With ports,
+    the metal1 carries the pin B.
+    """
+    record = described(cell)
+    if record.body != "none":
+        raise DrawError(f"{cell.name} has a tap ring; draw_tap serves a primitive drawn with body=\"none\"")
+    if not isinstance(side, str) or side not in TAP_SIDES:
+        raise DrawError(f"side must be one of {', '.join(TAP_SIDES)}, not {side!r}")
+    if not isinstance(ports, bool):
+        raise DrawError(f"ports must be True or False, not {ports!r}")
+    tech = techfile.load(record.kit)
+    spec = tech.devices[record.device]
+    layout = cell.layout()
+    grid = tech.nm(tech.grid)
+    r = tech.rule
+    layer = {key: layout.layer(*pair) for key, pair in tech.layers.items()}
+
+    def box(name, shape):
+        cell.shapes(layer[name]).insert(shape)
+        return shape
+
+    # tap diffusion
+    contact = r("licon.1")
+    mcon = r("ct.1")
+    tap_width = contact + 2 * r("licon.5c")
+    edge = record.tap_edges[side]
+    left, right = (edge - tap_width, edge) if side == "left" else (edge, edge + tap_width)
+    tap = box("tap", kdb.Box(left, record.diffusion.bottom, right, record.diffusion.top))
+    centre = tap.center().x
+
+    # contact column, local interconnect and metal1
+    height = tap.height()
+    count = max(1, (height - 2 * r("licon.7") + r("licon.2")) // (contact + r("licon.2")))
+    column = count * contact + (count - 1) * r("licon.2")
+    column_bottom = tap.bottom + r("licon.7") + _snap_down((height - 2 * r("licon.7") - column) // 2, grid)
+    for k in range(count):
+        y = column_bottom + k * (contact + r("licon.2"))
+        box("licon", kdb.Box(centre - contact // 2, y, centre + contact // 2, y + contact))
+    li_bottom = min(tap.bottom, column_bottom - r("li.5"))
+    li_top = max(tap.top, column_bottom + column + r("li.5"))
+    box("li", kdb.Box(centre - contact // 2, li_bottom, centre + contact // 2, li_top))
+    mcon_count = max(1, (li_top - li_bottom + r("ct.2")) // (mcon + r("ct.2")))
+    mcon_column = mcon_count * mcon + (mcon_count - 1) * r("ct.2")
+    mcon_bottom = li_bottom + _snap_down((li_top - li_bottom - mcon_column) // 2, grid)
+    for k in range(mcon_count):
+        y = mcon_bottom + k * (mcon + r("ct.2"))
+        box("mcon", kdb.Box(centre - mcon // 2, y, centre + mcon // 2, y + mcon))
+    half = contact // 2 + r("m1.4")
+    metal = box("met1", kdb.Box(
+        centre - half, min(li_bottom, mcon_bottom - r("m1.5")),
+        centre + half, max(li_top, mcon_bottom + mcon_column + r("m1.5")),
+    ))
+
+    # implant up to the device's, then the well and thick oxide over both
+    enclosure = r("nsd.5a")
+    implant = tap.enlarged(enclosure, enclosure)
+    if side == "left":
+        implant.right = record.implant.left
+    else:
+        implant.left = record.implant.right
+    box("psdm" if spec["polarity"] == "n" else "nsdm", implant)
+    if record.well is not None:
+        box("nwell", record.well + tap.enlarged(r("difftap.10"), r("difftap.10")))
+    if record.oxide is not None:
+        box("hvi", record.oxide + tap.enlarged(r("difftap.22"), r("difftap.22")))
+
+    if ports:
+        label(cell, tech, "B", metal)
+    return metal
 
 
 def _ring(tech, box, inner, outer):

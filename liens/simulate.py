@@ -47,8 +47,11 @@ class Sweep:
 
     The lines place the devices between the ports' nodes and the node sb, which
     carries source and body. polarity is "n" or "p", and supply names the deck
-    parameter that sets the bias (vdd or vdd_hv). independent says that the
-    devices share no node but sb and ground, so that they may be driven together.
+    parameter that sets the bias (vdd or vdd_hv): gate and drain at the supply
+    and sb at 0 for n devices, the other way round for p devices. A bias of
+    (Vgs, Vds) in volts sets gate and drain apart from sb at 0 instead.
+    independent says that the devices share no node but sb and ground, so that
+    they may be driven together.
     """
 
     device: str
@@ -58,6 +61,7 @@ class Sweep:
     lines: list
     includes: list = field(default_factory=list)
     independent: bool = False
+    bias: tuple = None
 
 
 def deck(sweep, header):
@@ -67,7 +71,11 @@ def deck(sweep, header):
     if not sweep.ports:
         raise SimulateError(f"sweep of {sweep.device} has no device")
     on, off = "{" + sweep.supply + "}", "0"
-    terminal, common = (on, off) if sweep.polarity == "n" else (off, on)
+    gate, common = (on, off) if sweep.polarity == "n" else (off, on)
+    drain = gate
+    if sweep.bias is not None:
+        gate, drain = (f"{value:g}" for value in sweep.bias)
+        common = "0"
     lines = [f"* LIENS two-port sweep of {sweep.device}", *header]
     lines += [f'.include "{Path(path).resolve()}"' for path in sweep.includes]
     lines += sweep.lines
@@ -75,10 +83,10 @@ def deck(sweep, header):
     for port in sweep.ports:
         k = port.index
         lines += [
-            f"VG{k} gb{k} 0 dc {terminal} ac 0",
+            f"VG{k} gb{k} 0 dc {gate} ac 0",
             f"RG{k} gb{k} {port.gate} {FEED_SHORT_OHM:g}",
             f"IG{k} 0 {port.gate} dc 0 ac 0",
-            f"VD{k} {port.drain} 0 dc {terminal} ac 0",
+            f"VD{k} {port.drain} 0 dc {drain} ac 0",
         ]
 
     # Devices that share no resistive node are driven all at once, three runs in all.

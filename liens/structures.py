@@ -3,6 +3,10 @@ import klayout.db as kdb
 from liens import primitives, study
 from liens import tech as techfile
 
+RINGLESS_FINGERS = 4
+RINGLESS_WIDTH = 0.42
+RINGLESS_PORTS = ("G", "D", "S", "B")
+
 
 def sweep_layout(device, kit="sky130"):
     """The test structure of one device: every unit width of the study side by side.
@@ -94,5 +98,49 @@ def sweep_netlist(device, kit="sky130"):
                 f"XM{index}_{finger + 1} D{index} G{index} S B {model} L={l:g} W={width:g} nf=1 "
                 f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
             )
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def ringless_devices(kit="sky130"):
+    return tuple(techfile.load(kit).devices)
+
+
+def ringless_name(device):
+    return f"liens_ringless_{device}"
+
+
+def ringless_layout(device, kit="sky130"):
+    """The ringless test structure of one device: a ringless primitive at its minimum L with a tap on its left.
+
+    The primitive is drawn straight into the top cell, which carries its G, D
+    and S pins, and the tap's metal1 carries B.
+    """
+    tech = techfile.load(kit)
+    layout = kdb.Layout()
+    layout.dbu = tech.dbu
+    l = tech.devices[device]["l_min"]
+    top = primitives.draw(
+        device, l, RINGLESS_WIDTH, RINGLESS_FINGERS, kit=kit, layout=layout, name=ringless_name(device), body="none",
+    )
+    primitives.draw_tap(top, "left")
+    return layout, top
+
+
+def ringless_netlist(device, kit="sky130"):
+    """The schematic of one ringless structure, typed from its parameters and the rule values."""
+    tech = techfile.load(kit)
+    spec = tech.devices[device]
+    name = ringless_name(device)
+    lines = [
+        f"* {name}: {RINGLESS_FINGERS} fingers of {RINGLESS_WIDTH:g} um with a tap beside them, "
+        "written by structures/liens_sweep.py",
+        f".subckt {name} {' '.join(RINGLESS_PORTS)}",
+    ]
+    for finger, (ad, as_, pd, ps) in enumerate(finger_diffusion(tech, RINGLESS_WIDTH, RINGLESS_FINGERS)):
+        lines.append(
+            f"XM{finger + 1} D G S B {spec['model']} L={spec['l_min']:g} W={RINGLESS_WIDTH:g} nf=1 "
+            f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
+        )
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -23,14 +23,17 @@ def sweep_name(device):
     return f"liens_sweep_{device}"
 
 
-def extract_point(device, width, folder):
-    """Draw and extract one study device in a run folder of its own; return its table row."""
+def extract_point(device, width, folder, l=None, fingers=FINGERS):
+    """Draw and extract one device in a run folder of its own; return its table row.
+
+    L defaults to the study's for the device.
+    """
     from liens import extract, primitives
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    l = LENGTHS[device]
-    cell = primitives.draw(device, l, width, FINGERS)
+    l = LENGTHS[device] if l is None else l
+    cell = primitives.draw(device, l, width, fingers)
     gds = folder / f"{cell.name}.gds"
     cell.layout().write(str(gds))
     netlist = extract.extract(gds, cell.name, folder)

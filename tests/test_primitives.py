@@ -13,7 +13,8 @@ from liens import primitives
 from liens import tech as techfile
 from liens.primitives import DrawError
 
-CELL_NAME = re.compile(r"liens_[a-z]+_l[0-9]+(p[0-9]+)?_w[0-9]+(p[0-9]+)?_nf[0-9]+(_2g)?")
+CELL_NAME = re.compile(r"liens_[a-z]+_l[0-9]+(p[0-9]+)?_w[0-9]+(p[0-9]+)?_nf[0-9]+(_2g)?(_ringless)?")
+DEVICES = ("nlvt", "plvt", "nnvt", "nsvt", "psvt")
 
 
 @pytest.mark.parametrize(
@@ -22,6 +23,12 @@ CELL_NAME = re.compile(r"liens_[a-z]+_l[0-9]+(p[0-9]+)?_w[0-9]+(p[0-9]+)?_nf[0-9
         (("plvt", 0.34, 1.2, 4), "under the device minimum 0.35"),
         (("nlvt", 0.145, 1.2, 4), "under the device minimum 0.15"),
         (("nnvt", 0.495, 1.2, 4), "under the device minimum 0.5"),
+        (("nsvt", 0.145, 1.2, 4), r"under the device minimum 0\.15 um \(poly\.1a\)"),
+        (("psvt", 0.145, 1.2, 4), r"under the device minimum 0\.15 um \(poly\.1a\)"),
+        (("nsvt", 0.15, 0.415, 4), "under 0.42 um"),
+        (("psvt", 0.15, 0.415, 4), "under 0.42 um"),
+        (("psvt", 0.15, 1.2, 0), "at least 1"),
+        (("nsvt", 0.151, 1.2, 4), "off the 0.005 um grid"),
         (("nlvt", 0.15, 0.415, 4), "under 0.42 um"),
         (("nlvt", 0.15, 1.2, 0), "at least 1"),
         (("nlvt", 0.15, 1.2, 2.0), "whole number"),
@@ -53,6 +60,12 @@ def test_refused_requests_draw_nothing(request_args, message):
         (("nlvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
         (("plvt", 0.35, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
         (("nnvt", 0.5, 101.005, 1), r"unit width 101\.005 um is outside 0\.42 to 101 um"),
+        (("nsvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um, the range that the bins of "
+                                    r"sky130_fd_pr__nfet_01v8 cover"),
+        (("psvt", 20.005, 0.42, 1), r"L = 20\.005 um is outside 0\.15 to 20 um, the range where "
+                                    r"sky130_fd_pr__pfet_01v8 simulates, since pshort_model\.41 has pclm < 0"),
+        (("nsvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
+        (("psvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
         (("nlvt", 0.15, 1e6, 4), r"unit width 1000000\.0 um is outside 0\.42 to 1010 um"),
     ],
 )
@@ -68,6 +81,16 @@ def test_unknown_gate_style_is_refused():
     with pytest.raises(DrawError, match="gate must be one of"):
         primitives.draw("nlvt", 0.15, 1.2, 4, gate="ring", layout=layout)
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize("body", ["ringless", "", None, False, ["none"]])
+def test_unknown_body_style_is_refused(body):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match="body must be one of ring, none, not"):
+        primitives.draw("nsvt", 0.15, 1.2, 4, layout=layout, body=body)
+    assert layout.cells() == 0
+    with pytest.raises(DrawError, match="body must be one of ring, none, not"):
+        primitives.cell_name("nsvt", 0.15, 1.2, 4, body=body)
 
 
 @pytest.mark.parametrize("kit", ["nokit", "../tech/sky130", "./sky130", str(techfile.TECH_DIR / "sky130")])
@@ -159,11 +182,30 @@ def test_numpy_numbers_are_drawn_as_plain_numbers(fingers, l, width):
         (("plvt", 0.35, 1009.995, 2, "both_sides"), "liens_plvt_l0p35_w1009p995_nf2_2g"),
         (("nnvt", 0.905, 100.005, 1), "liens_nnvt_l0p905_w100p005_nf1"),
         (("nnvt", 0.5, 0.42, 1), "liens_nnvt_l0p5_w0p42_nf1"),
+        (("nsvt", 0.15, 0.42, 4), "liens_nsvt_l0p15_w0p42_nf4"),
+        (("psvt", 0.15, 1.2, 2, "both_sides"), "liens_psvt_l0p15_w1p2_nf2_2g"),
     ],
 )
 def test_cell_names_are_exact_and_plain(request_args, name):
     assert primitives.cell_name(*request_args) == name
     assert CELL_NAME.fullmatch(name)
+
+
+@pytest.mark.parametrize(
+    "request_args, name",
+    [
+        (("nlvt", 0.15, 0.42, 4), "liens_nlvt_l0p15_w0p42_nf4_ringless"),
+        (("psvt", 0.15, 1.2, 2, "both_sides"), "liens_psvt_l0p15_w1p2_nf2_2g_ringless"),
+    ],
+)
+def test_ringless_cell_names_differ_from_the_ringed(request_args, name):
+    assert primitives.cell_name(*request_args, body="none") == name
+    assert primitives.cell_name(*request_args, body="ring") == name.removesuffix("_ringless")
+    assert CELL_NAME.fullmatch(name)
+    layout = kdb.Layout()
+    primitives.draw(*request_args, layout=layout)
+    primitives.draw(*request_args, layout=layout, body="none")
+    assert sorted(cell.name for cell in layout.each_cell()) == sorted([name.removesuffix("_ringless"), name])
 
 
 @pytest.mark.parametrize(
@@ -198,6 +240,8 @@ def drawn_size(cell, tech):
         ("nlvt", 0.15, 0.42, 1),
         ("plvt", 0.35, 0.42, 1),
         ("nnvt", 0.5, 0.42, 1),
+        ("nsvt", 0.15, 0.42, 1),
+        ("psvt", 0.15, 0.42, 1),
         ("nlvt", 1.0, 5.0, 3),
         ("nlvt", 0.155, 1.205, 3),
         ("plvt", 2.0, 3.5, 2),
@@ -208,11 +252,18 @@ def drawn_size(cell, tech):
         ("nlvt", 0.15, 1010, 1),
         ("plvt", 0.35, 1010, 1),
         ("nnvt", 0.5, 101, 1),
+        ("nsvt", 0.155, 1.205, 3),
+        ("psvt", 2.0, 3.5, 2),
+        ("nsvt", 20.2, 0.42, 1),
+        ("psvt", 20.0, 0.42, 1),
+        ("nsvt", 0.15, 1010, 1),
+        ("psvt", 0.15, 1010, 1),
     ],
 )
-def test_drawn_gates_have_the_requested_size(device, l, width, fingers):
+@pytest.mark.parametrize("body", ["ring", "none"])
+def test_drawn_gates_have_the_requested_size(device, l, width, fingers, body):
     tech = techfile.load()
-    cell = primitives.draw(device, l, width, fingers)
+    cell = primitives.draw(device, l, width, fingers, body=body)
     sizes, diffusion = drawn_size(cell, tech)
     assert sizes == [(tech.nm(l), tech.nm(width))] * fingers
     assert diffusion == tech.nm(width)
@@ -297,6 +348,13 @@ def test_ports_are_pin_labels_on_metal1(gate):
         assert met1.interacting(kdb.Region(kdb.Box(position, position).enlarged(1, 1))).count() > 0, name
 
 
+def test_ringless_primitive_labels_no_body():
+    tech = techfile.load()
+    for device in DEVICES:
+        cell = primitives.draw(device, tech.devices[device]["l_min"], 1.2, 4, body="none")
+        assert sorted(labels(cell, tech)) == ["D", "G", "S"], device
+
+
 def test_primitive_without_ports_has_no_labels():
     tech = techfile.load()
     assert labels(primitives.draw("nlvt", 0.15, 1.2, 4, ports=False), tech) == {}
@@ -368,8 +426,14 @@ def test_model_ranges_are_the_kits_bins():
         assert holes(bins[model]) == [], model
         union_l = [min(b[0] for b in bins[model]), max(b[1] for b in bins[model])]
         union_w = [min(b[2] for b in bins[model]), max(b[3] for b in bins[model])]
-        assert spec["l_range"] == pytest.approx(union_l, rel=1e-9), model
-        assert spec["w_range"] == pytest.approx(union_w, rel=1e-9), model
+        # a range narrower than the bins must say why
+        if "range_reason" in spec:
+            assert union_l[0] <= spec["l_range"][0] < spec["l_range"][1] <= union_l[1], model
+            assert union_w[0] <= spec["w_range"][0] < spec["w_range"][1] <= union_w[1], model
+            assert spec["l_range"] != pytest.approx(union_l) or spec["w_range"] != pytest.approx(union_w), model
+        else:
+            assert spec["l_range"] == pytest.approx(union_l, rel=1e-9), model
+            assert spec["w_range"] == pytest.approx(union_w, rel=1e-9), model
 
 
 def drawable(tech, bounds):
@@ -399,3 +463,177 @@ def test_ngspice_finds_a_bin_at_every_corner_that_is_drawn(tmp_path):
     assert "could not find a valid modelname" not in output
     current = re.search(r"^i\(vd\) = (\S+)", output, re.MULTILINE)
     assert current and math.isfinite(float(current.group(1))), output[-2000:]
+
+
+@pytest.mark.parametrize(
+    "device, model, polarity, layers",
+    [
+        ("nlvt", "sky130_fd_pr__nfet_01v8_lvt", "n", ["lvtn"]),
+        ("plvt", "sky130_fd_pr__pfet_01v8_lvt", "p", ["lvtn"]),
+        ("nnvt", "sky130_fd_pr__nfet_03v3_nvt", "n", ["lvtn", "lvid", "hvi"]),
+        ("nsvt", "sky130_fd_pr__nfet_01v8", "n", []),
+        ("psvt", "sky130_fd_pr__pfet_01v8", "p", []),
+    ],
+)
+def test_device_table(device, model, polarity, layers):
+    tech = techfile.load()
+    assert tuple(tech.devices) == DEVICES
+    spec = tech.devices[device]
+    assert (spec["model"], spec["polarity"], spec["layers"]) == (model, polarity, layers)
+    assert spec["l_min"] == tech.rules[spec["l_rule"]]
+    assert spec["tap_rule"] in tech.rules
+
+
+@pytest.mark.parametrize(
+    "device, model",
+    [("nsvt", "sky130_fd_pr__nfet_01v8"), ("psvt", "sky130_fd_pr__pfet_01v8")],
+)
+def test_regular_vt_primitives_extract_as_their_models(extracted, device, model):
+    record, netlist = extracted(device, 0.15, 0.42, 2)
+    assert [item.model for item in netlist.devices] == [model] * 2
+    assert {(round(item.params["l"], 4), round(item.params["w"], 4)) for item in netlist.devices} == {(0.15, 0.42)}
+    assert record.body == "ring"
+
+
+def frame(record):
+    return kdb.Region(record.ring_outer) - kdb.Region(record.ring_inner)
+
+
+@pytest.mark.parametrize(
+    "device, l, width, fingers, gate",
+    [
+        ("nlvt", 0.15, 1.2, 16, "one_side"),
+        ("plvt", 0.35, 0.42, 3, "both_sides"),
+        ("nnvt", 0.5, 2.0, 2, "one_side"),
+        ("nsvt", 0.15, 0.42, 1, "one_side"),
+        ("psvt", 0.15, 5.0, 4, "both_sides"),
+    ],
+)
+def test_ringless_device_is_the_ringed_one_without_its_ring(device, l, width, fingers, gate):
+    tech = techfile.load()
+    layout = kdb.Layout()
+    ringed = primitives.draw(device, l, width, fingers, gate, layout=layout)
+    ringless = primitives.draw(device, l, width, fingers, gate, layout=layout, body="none")
+    ring = frame(primitives.described(ringed))
+    for name in ("poly", "diff", "npc", "licon", "li", "mcon", "met1", "via1", "met2"):
+        kept = merged(ringed, tech, name).not_interacting(ring)
+        assert (kept ^ merged(ringless, tech, name)).is_empty(), name
+    assert merged(ringless, tech, "tap").is_empty()
+    record = primitives.described(ringless)
+    assert (record.body, record.ring_outer, record.ring_inner, record.ring_pin) == ("none", None, None, None)
+
+
+def enclosure(outer, inner):
+    """The least distance from an edge of inner to the same edge of outer."""
+    return min(inner.left - outer.left, inner.bottom - outer.bottom, outer.right - inner.right, outer.top - inner.top)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("width", [0.42, 3.0])
+def test_ringless_layers_enclose_the_device_by_their_rules(device, width):
+    tech = techfile.load()
+    r = tech.rule
+    spec = tech.devices[device]
+    cell = primitives.draw(device, spec["l_min"], width, 3, body="none")
+    record = primitives.described(cell)
+    diffusion = record.diffusion
+    own, opposite = ("nsdm", "psdm") if spec["polarity"] == "n" else ("psdm", "nsdm")
+
+    # implant
+    assert [polygon.bbox() for polygon in merged(cell, tech, own).each()] == [record.implant]
+    assert merged(cell, tech, opposite).is_empty()
+    assert enclosure(record.implant, diffusion) >= r("nsd.5a")
+    assert min(diffusion.left - record.implant.left, record.implant.right - diffusion.right) >= r("nsd.7")
+
+    # nwell
+    wells = [polygon.bbox() for polygon in merged(cell, tech, "nwell").each()]
+    if spec["polarity"] == "p":
+        assert wells == [record.well]
+        assert enclosure(record.well, diffusion) >= r("difftap.8")
+        assert min(record.well.width(), record.well.height()) >= r("nwell.1")
+    else:
+        assert wells == [] and record.well is None
+
+    # markers and thick oxide
+    for name in spec["layers"]:
+        shapes = [polygon.bbox() for polygon in merged(cell, tech, name).each()]
+        assert len(shapes) == 1, name
+        if name == "hvi":
+            assert shapes == [record.oxide]
+            assert enclosure(record.oxide, diffusion) >= r("difftap.22")
+            assert cell.bbox_per_layer(cell.layout().layer(*tech.layers["poly"])).inside(record.oxide)
+        else:
+            assert enclosure(shapes[0], diffusion) >= r("lvtn.4b"), name
+        if name == "lvtn" and spec["polarity"] == "p":
+            # lvtn.10: the nwell's edges coincide with the marker's or lie 0.38 um out
+            assert shapes == [record.well]
+    if "hvi" not in spec["layers"]:
+        assert record.oxide is None and merged(cell, tech, "hvi").is_empty()
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_a_tap_beside_a_ringless_device_keeps_its_rules(device, side):
+    tech = techfile.load()
+    r = tech.rule
+    spec = tech.devices[device]
+    cell = primitives.draw(device, spec["l_min"], 0.42, 2, "both_sides", body="none")
+    record = primitives.described(cell)
+    metal = primitives.draw_tap(cell, side)
+    taps = [polygon.bbox() for polygon in merged(cell, tech, "tap").each()]
+    assert len(taps) == 1
+    tap = taps[0]
+    assert labels(cell, tech)["B"] == metal.center()
+    assert kdb.Box(metal.left, tap.bottom, metal.right, tap.top).inside(tap)
+
+    # spacing to the device
+    gap = tap.left - record.diffusion.right if side == "right" else record.diffusion.left - tap.right
+    assert gap >= r(spec["tap_rule"])
+    for name, rule in (("poly", "poly.5"), ("li", "li.3"), ("met1", "m1.2")):
+        device_shapes = merged(cell, tech, name).not_interacting(kdb.Region(tap))
+        assert device_shapes.separation_check(kdb.Region(tap), r(rule)).is_empty(), name
+
+    # the tap's implant abuts the device's and keeps nsd.7 from its diffusion
+    opposite = "psdm" if spec["polarity"] == "n" else "nsdm"
+    implants = [polygon.bbox() for polygon in merged(cell, tech, opposite).each()]
+    assert len(implants) == 1
+    assert enclosure(implants[0], tap) >= r("nsd.5a")
+    abutting = implants[0].right == record.implant.left if side == "left" else implants[0].left == record.implant.right
+    assert abutting
+    assert kdb.Region(implants[0]).separation_check(kdb.Region(record.diffusion), r("nsd.7")).is_empty()
+
+    # one nwell or thick-oxide region over device and tap
+    for name, rule, box in (("nwell", "difftap.10", record.well), ("hvi", "difftap.22", record.oxide)):
+        region = merged(cell, tech, name)
+        if box is None:
+            assert region.is_empty(), name
+            continue
+        assert region.count() == 1, name
+        assert enclosure(region.bbox(), tap) >= r(rule)
+        assert box.inside(region.bbox())
+
+
+def test_a_tap_is_refused_beside_a_ringed_device():
+    cell = primitives.draw("nsvt", 0.15, 0.42, 2)
+    shapes = sum(cell.shapes(index).size() for index in cell.layout().layer_indexes())
+    with pytest.raises(DrawError, match="liens_nsvt_l0p15_w0p42_nf2 has a tap ring; draw_tap serves"):
+        primitives.draw_tap(cell)
+    assert sum(cell.shapes(index).size() for index in cell.layout().layer_indexes()) == shapes
+
+
+@pytest.mark.parametrize(
+    "options, message",
+    [({"side": "top"}, "side must be one of left, right, not 'top'"), ({"ports": "yes"}, "ports must be True or False")],
+)
+def test_a_tap_on_a_side_without_room_or_with_odd_ports_is_refused(options, message):
+    cell = primitives.draw("psvt", 0.15, 0.42, 2, body="none")
+    shapes = sum(cell.shapes(index).size() for index in cell.layout().layer_indexes())
+    with pytest.raises(DrawError, match=message):
+        primitives.draw_tap(cell, **options)
+    assert sum(cell.shapes(index).size() for index in cell.layout().layer_indexes()) == shapes
+
+
+def test_a_tap_is_refused_for_a_cell_not_drawn_here():
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match="other was not drawn by primitives.draw"):
+        primitives.draw_tap(layout.create_cell("other"))

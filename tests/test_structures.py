@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from liens import structures, study
+from liens import extract, structures, study
 from liens import tech as techfile
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,3 +42,26 @@ def test_sweep_layout_labels_every_port():
     names = sorted(shape.text_string for shape in top.shapes(layer).each() if shape.is_text())
     assert names == sorted(structures.sweep_ports("nlvt"))
     assert list(top.each_child_cell()) == []
+
+
+@pytest.mark.parametrize("device", structures.ringless_devices())
+def test_committed_ringless_netlist_is_the_generated_one(device):
+    committed = (ROOT / "structures" / f"{structures.ringless_name(device)}.spice").read_text()
+    assert committed == structures.ringless_netlist(device)
+
+
+@pytest.mark.parametrize("device", structures.ringless_devices())
+def test_ringless_structure_extracts_to_its_schematic(tmp_path, device):
+    tech = techfile.load()
+    layout, top = structures.ringless_layout(device)
+    gds = tmp_path / f"{top.name}.gds"
+    layout.write(str(gds))
+    netlist = extract.extract(gds, top.name, tmp_path, resistance=False)
+    assert set(netlist.ports) >= set(structures.RINGLESS_PORTS)
+    assert len(netlist.devices) == structures.RINGLESS_FINGERS
+    for item in netlist.devices:
+        assert item.model == tech.devices[device]["model"]
+        assert item.params["w"] == pytest.approx(structures.RINGLESS_WIDTH, abs=1e-6)
+        assert item.params["l"] == pytest.approx(tech.devices[device]["l_min"], abs=1e-6)
+        assert item.nets[3].split(".")[0] == "B"
+        assert {item.nets[0].split(".")[0], item.nets[2].split(".")[0]} == {"S", "D"}

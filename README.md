@@ -2,7 +2,7 @@
 
 LIENS sizes MOS devices on SKY130 from their extracted layout. It draws multi-finger primitives with klayout.db, extracts them with Magic and, in the finger study, simulates the extracted two-port in ngspice to derive gm, Cgg, Cp, Rg, fT and fmax against unit finger width. The method follows "Analysis of fT and fmax Dependence on Unit Gate Finger Width for RF Performance Optimization of MOSFETs", section II. The tool is to be proven on a 16-row compute-in-memory column of 8T cells at 1.2 V.
 
-This stage holds the primitives, their extraction, the three test structures and the finger study with its method, its independent H21 check and its sign-off benches. The sizing command and the column follow.
+This stage holds the primitives, their extraction, the test structures, the finger study with its method, its independent H21 check and its sign-off benches, and the sizing command `liens size`. The column follows.
 
 ## Commands
 
@@ -73,6 +73,10 @@ The intercept is not used for Rg because the gate strap and poly bar wiring lies
 
 The fault `drop_cp` (`tests/faults/drop_cp.patch`) is a deliberate test bug that drops Cp from the model's Cgg. Its `[[fault]]` entry expects the row ft_nlvt to fail. On the structure extracted without resistance, the honest error at 1.2 um was 0.47 to 0.85 % and the fault's 9.7 to 9.8 % at tt, ss_hot and ff_cold, from `signoff sim signoff/liens_devices.toml nlvt --corner CORNER` on this stage's tree.
 
+## Sizing
+
+`python -m liens size DEVICE --l L --width W --bias VGS,VDS [--objective ft|fmax|cin|gm_per_cin]` draws, extracts and simulates every legal fingering of a device at its own L and bias, prints a row for each with the pick marked, and keeps the result in `build/size`. `sizing/README.rst` describes the candidates, the figures, the objectives and the cache, with a worked example at the read stack's lower device and one at the comparator's input pair. A request outside what can be characterised is refused with exit status 2 and writes nothing: an unknown device, objective or kit, an L outside the model's bins, a width that no finger count reaches, a bias of the wrong sign for the device or over the rating in its model's name.
+
 ## Tools
 
 The machine carries Magic, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. Each tool is required where it is used: extraction fails with a clear message when `magic` is not on PATH or the kit's magicrc is not under `$PDK_ROOT`, and `make signoff` when `signoff` is not on PATH. `tools/setup` needs none of them.
@@ -89,6 +93,8 @@ The project also needs the sign-off command `signoff`, which judges DRC, LVS, ex
 | `liens/simulate.py`, `liens/method.py` | the ngspice two-port sweep and its reader, and the method |
 | `liens/structures.py`, `liens/study.py` | the test structures, and the study's parameter table and runs |
 | `liens/report.py` | writes `doc/finger_study.rst` and its figures from the study's tables |
+| `liens/sizing.py` | `liens size`: every fingering of a device characterised from extracted primitives, and the pick |
+| `sizing/` | how the sizing picks are made, with worked examples |
 | `layout/liens_sweep.py` | writes the GDS of the test structures into `build/gds` |
 | `structures/` | schematic netlists of the test structures, written by `structures/liens_sweep.py` (`make netlists`) |
 | `signoff/` | sign-off configuration, copies of the locked limits files, and `pending` |
@@ -100,28 +106,34 @@ Everything under `build/` is generated. GDS, extracted netlists and logs are nev
 
 ## Primitives
 
-`liens.primitives.draw` returns a klayout.db cell. Fingers share their diffusion, alternating source and drain from a source at the left, so an even finger count has a source at both ends. Every diffusion stripe carries a contact column, a local-interconnect stripe and a metal1 stripe. The poly fingers join a poly bar below the diffusion, contacted once per finger to a metal1 gate strap. With `gate="both_sides"` a second bar above the diffusion is contacted at both ends and fed by metal1 rails from the gate strap. The source stripes rise to a metal1 strap at the top, and the drain stripes meet a metal2 strap through via1 just below it. A tap ring holds the body.
+`liens.primitives.draw` returns a klayout.db cell. Fingers share their diffusion, alternating source and drain from a source at the left, so an even finger count has a source at both ends. Every diffusion stripe carries a contact column, a local-interconnect stripe and a metal1 stripe. The poly fingers join a poly bar below the diffusion, contacted once per finger to a metal1 gate strap. With `gate="both_sides"` a second bar above the diffusion is contacted at both ends and fed by metal1 rails from the gate strap. The source stripes rise to a metal1 strap at the top, and the drain stripes meet a metal2 strap through via1 just below it. With `body="ring"`, the default, a tap ring holds the body.
 
 | device | model | minimum L |
 |---|---|---|
 | nlvt | sky130_fd_pr__nfet_01v8_lvt | 0.15 um |
 | plvt | sky130_fd_pr__pfet_01v8_lvt | 0.35 um |
 | nnvt | sky130_fd_pr__nfet_03v3_nvt | 0.5 um |
+| nsvt | sky130_fd_pr__nfet_01v8 | 0.15 um |
+| psvt | sky130_fd_pr__pfet_01v8 | 0.15 um |
 
 | port | placed on |
 |---|---|
 | G | the metal1 gate strap |
 | D | the middle drain stripe |
 | S | the metal1 source strap |
-| B | the bottom side of the tap ring |
+| B | the bottom side of the tap ring, or the caller's tap |
 
-Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic reads as ports. The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them. The bins of each of these models fill their range without holes.
+With `body="none"` the device is drawn without its ring, for cells that share diffusion and take their body from one tap per row or per pair of cells. Its own implant, its nwell for a p device, its markers and, for nnvt, its thick oxide still enclose it by their rules, and no B port is labelled. The record that `described(cell)` returns holds the implant, well and oxide boxes and `tap_edges`, the nearest x on each side where a tap diffusion may start. `draw_tap(cell, side)` draws such a tap into the cell, a ptap for an n device and an ntap under the device's nwell for a p device, abutting the device's implant, and labels B on its metal1. A ringless name ends in `_ringless`.
+
+Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic reads as ports. The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them. The bins of each of these models fill their range without holes. psvt stops at L = 20 um, short of its bins' 20.2 um, because the card of bin 41 of pfet_01v8 has a negative pclm above 20 um at unit widths under 0.52 um, which ngspice refuses as fatal.
 
 | device | L range, um | unit width range, um |
 |---|---|---|
 | nlvt | 0.15 to 20.2 | 0.42 to 1010 |
 | plvt | 0.35 to 20.2 | 0.42 to 1010 |
 | nnvt | 0.5 to 0.908 | 0.42 to 101 |
+| nsvt | 0.15 to 20.2 | 0.42 to 1010 |
+| psvt | 0.15 to 20 | 0.42 to 1010 |
 
 A request that the drawer cannot honour is refused with `DrawError` before anything is drawn: an L or unit width outside that range (an L typed in nm among them), a length off the 5 nm grid, a finger count that is not a whole number of at least 1, an unknown device, gate style or kit (the kit is a name that `liens.tech.kits()` lists, never a path), and a cell name that the layout already holds. Drawing the same request twice into one layout is refused for that reason: place the existing cell again, or pass another `name=`. Numbers of numpy types are accepted and kept as plain Python numbers. Cell names are written in fixed point from whole database units, such as `liens_nlvt_l0p15_w1p2_nf16`.
 
@@ -163,3 +175,5 @@ Each test stays in as an expected failure (strict), so CI passes while the miss 
 ## Test structures
 
 `liens_sweep_nlvt`, `liens_sweep_plvt` and `liens_sweep_nnvt` each hold the 11 devices of the study, 16 fingers at the minimum L, unit widths 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 7, 8 and 10 um. Neighbouring devices share one side of their tap rings, so the body B is one net, and each source strap rises on metal2 to one bus S. Device k has its own ports Gk and Dk. The schematic netlists are typed from the same parameter table and the rule values, not from the layout.
+
+`liens_ringless_nlvt`, `liens_ringless_plvt`, `liens_ringless_nnvt`, `liens_ringless_nsvt` and `liens_ringless_psvt` each hold one ringless primitive of 4 fingers of 0.42 um at the minimum L, with a tap drawn by `draw_tap` on its left, and ports G, D, S and B. They show that a ringless device placed beside a tap is clean. `signoff run signoff/liens_devices.toml --only drc,lvs,pex` on this stage's tree passed drc, lvs and pex for all five, with areas of 5.2 to 8.1 um^2 against 8.2 um^2 for a single ringed finger.
