@@ -43,8 +43,9 @@ class Primitive:
     kit: str = "sky130"
     body: str = "ring"
     # The device's own source and drain implant, and its nwell and thick-oxide
-    # boxes where it has them. A ringless device has no ring boxes; its body tap
-    # goes left or right of it, with the tap diffusion at or beyond tap_edges[side].
+    # boxes where it has them. A ringless device has no ring boxes, and its body
+    # tap goes left or right of it with the tap diffusion at or beyond
+    # tap_edges[side].
     implant: kdb.Box = None
     well: kdb.Box = None
     oxide: kdb.Box = None
@@ -101,9 +102,20 @@ def check_request(device, l, unit_width, fingers, gate, kit, body="ring"):
     ):
         low, high = spec[key]
         if not tech.nm(low) <= units <= tech.nm(high):
-            where = (f"the range where {spec['model']} simulates, since {spec['range_reason']}"
-                     if "range_reason" in spec else f"the range that the bins of {spec['model']} cover")
-            raise DrawError(f"{device}: {what} {value} um is outside {low:g} to {high:g} um, {where} ({key})")
+            raise DrawError(
+                f"{device}: {what} {value} um is outside {low:g} to {high:g} um, "
+                f"the range that the bins of {spec['model']} cover ({key})"
+            )
+
+    # windows where the card fails ngspice's parameter check
+    for window in spec.get("refused", []):
+        (l_low, l_high), (w_low, w_high) = window["l"], window["w"]
+        if tech.nm(l_low) <= l_units <= tech.nm(l_high) and tech.nm(w_low) <= width_units <= tech.nm(w_high):
+            raise DrawError(
+                f"{device}: L = {l} um at unit width {unit_width} um lies in L {l_low:g} to {l_high:g} um, "
+                f"W {w_low:g} to {w_high:g} um, where the card of {spec['model']} fails ngspice's parameter "
+                f"check at {window['corner']} (refused)"
+            )
     return tech, spec, l_units, width_units, fingers
 
 
@@ -131,7 +143,7 @@ def draw(device, l, unit_width, fingers, gate="one_side", kit="sky130", layout=N
     gate="both_sides" a second bar at the top is fed from metal1 rails at both
     ends. Source leaves at the top on a metal1 strap, drain on a metal2 strap
     just below it. With body="ring" the body is a tap ring and port B lies on
-    it. With body="none" no tap is drawn and B is not labelled; the caller
+    it. With body="none" no tap is drawn and B is not labelled. The caller then
     places a tap beside the device, with draw_tap or from the record's implant,
     well, oxide and tap_edges.
     """
@@ -350,8 +362,9 @@ def _draw(tech, spec, device, cell, l, width, fingers, gate, ports, body):
         inner = outer = ring_pin = ring_implant = None
 
         # The implant reaches nsd.7 past the diffusion at the ends, so that a
-        # tap's opposite implant may abut it there; above and below it keeps
-        # nsd.5a, which licon.9 needs to the p device's poly contacts.
+        # tap's opposite implant may abut it there. Above and below it keeps
+        # nsd.5a, since licon.9 needs the rest of the gap to the p device's
+        # poly contacts.
         end = max(r("nsd.5a"), r("nsd.7"))
         implant = kdb.Box(
             diffusion.left - end, diffusion.bottom - r("nsd.5a"), diffusion.right + end, diffusion.top + r("nsd.5a"),
@@ -360,7 +373,7 @@ def _draw(tech, spec, device, cell, l, width, fingers, gate, ports, body):
         if spec["polarity"] == "p":
             reach = max(r("difftap.8"), r("lvtn.4b"))
             well = _at_least(diffusion.enlarged(reach, reach), r("nwell.1"), grid)
-            # lvtn.10: nwell encloses lvtn by 0.38 um unless their edges coincide
+            # lvtn.10 asks 0.38 um of nwell around lvtn unless their edges coincide
             marker = well
         oxide = None
         if spec["thick_oxide"]:

@@ -68,29 +68,33 @@ def check(request, objective="ft"):
         if abs(value) > rated + 1e-9:
             raise SizeError(f"{name} = {value:g} V is over the {rated:g} V rating of {spec['model']}")
 
-    # L by the drawer's own refusal, at the narrowest legal finger
+    # L by the drawer's own refusal, at the widest finger, which no refused window of
+    # the kit's cards reaches
     try:
-        primitives.check_request(request.device, request.l, spec["w_range"][0], 1, "one_side", request.kit)
+        primitives.check_request(request.device, request.l, spec["w_range"][1], 1, "one_side", request.kit)
     except primitives.DrawError as error:
-        raise SizeError(str(error)) from None
+        if "refused" not in str(error):
+            raise SizeError(str(error)) from None
 
     # finger counts whose unit width is drawable
     grid = tech.nm(tech.grid)
     total = tech.nm(request.width)
     if abs(request.width / tech.dbu - total) > 1e-6 or total % grid:
         raise SizeError(f"width {request.width:g} um is off the {tech.grid:g} um grid")
-    counts = []
+    counts, refusals = [], []
     for fingers in range(1, total // tech.nm(spec["w_range"][0]) + 1):
         if total % (fingers * grid) == 0:
             unit = total // fingers * tech.dbu
             try:
                 primitives.check_request(request.device, request.l, round(unit, 6), fingers, "one_side", request.kit)
-            except primitives.DrawError:
+            except primitives.DrawError as error:
+                refusals.append(str(error))
                 continue
             counts.append(fingers)
     if not counts:
+        reason = f"; {refusals[0]}" if refusals else ""
         raise SizeError(f"no finger count gives {request.width:g} um of {request.device} in unit widths of "
-                        f"{spec['w_range'][0]:g} to {spec['w_range'][1]:g} um on the {tech.grid:g} um grid")
+                        f"{spec['w_range'][0]:g} to {spec['w_range'][1]:g} um on the {tech.grid:g} um grid{reason}")
     return counts
 
 

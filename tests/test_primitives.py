@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as kdb
@@ -15,6 +16,7 @@ from liens.primitives import DrawError
 
 CELL_NAME = re.compile(r"liens_[a-z]+_l[0-9]+(p[0-9]+)?_w[0-9]+(p[0-9]+)?_nf[0-9]+(_2g)?(_ringless)?")
 DEVICES = ("nlvt", "plvt", "nnvt", "nsvt", "psvt")
+PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
 @pytest.mark.parametrize(
@@ -62,8 +64,8 @@ def test_refused_requests_draw_nothing(request_args, message):
         (("nnvt", 0.5, 101.005, 1), r"unit width 101\.005 um is outside 0\.42 to 101 um"),
         (("nsvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um, the range that the bins of "
                                     r"sky130_fd_pr__nfet_01v8 cover"),
-        (("psvt", 20.005, 0.42, 1), r"L = 20\.005 um is outside 0\.15 to 20 um, the range where "
-                                    r"sky130_fd_pr__pfet_01v8 simulates, since pshort_model\.41 has pclm < 0"),
+        (("psvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um, the range that the bins of "
+                                    r"sky130_fd_pr__pfet_01v8 cover"),
         (("nsvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
         (("psvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
         (("nlvt", 0.15, 1e6, 4), r"unit width 1000000\.0 um is outside 0\.42 to 1010 um"),
@@ -74,6 +76,42 @@ def test_requests_past_the_model_bins_draw_nothing(request_args, message):
     with pytest.raises(DrawError, match=message):
         primitives.draw(*request_args, layout=layout)
     assert layout.cells() == 0
+
+
+@pytest.mark.parametrize(
+    "request_args, message",
+    [
+        (("psvt", 20.2, 0.42, 1), r"psvt: L = 20\.2 um at unit width 0\.42 um lies in L 19\.96 to 20\.2 um, "
+                                  r"W 0\.42 to 0\.51 um, where the card of sky130_fd_pr__pfet_01v8 fails ngspice's "
+                                  r"parameter check at tt \(refused\)"),
+        (("psvt", 20.0, 0.42, 1), r"lies in L 19\.96 to 20\.2 um, W 0\.42 to 0\.51 um"),
+        (("psvt", 6.19, 0.55, 2), r"lies in L 6\.19 to 20\.2 um, W 0\.51 to 0\.55 um, .* at ff"),
+        (("psvt", 8, 1.005, 2), r"lies in L 5\.94 to 20\.2 um, W 1\.005 to 1\.04 um, .* at ss"),
+        (("psvt", 10, 7, 2), r"lies in L 7\.97 to 20\.2 um, W 6\.97 to 7 um, .* at ff"),
+        (("nsvt", 18.8, 0.43, 2), r"lies in L 18\.8 to 20\.2 um, W 0\.42 to 0\.43 um, where the card of "
+                                  r"sky130_fd_pr__nfet_01v8 fails .* at ss"),
+        (("plvt", 0.81, 0.54, 2), r"lies in L 0\.81 to 20\.2 um, W 0\.54 to 0\.55 um, where the card of "
+                                  r"sky130_fd_pr__pfet_01v8_lvt fails .* at ff"),
+    ],
+)
+def test_requests_where_the_card_fails_draw_nothing(request_args, message):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match=message):
+        primitives.draw(*request_args, layout=layout)
+    assert layout.cells() == 0
+    with pytest.raises(DrawError, match=message):
+        primitives.check_request(*request_args, "one_side", "sky130")
+
+
+@pytest.mark.parametrize(
+    "device, l, width",
+    [("psvt", 19.955, 0.42), ("psvt", 20.2, 0.555), ("psvt", 6.185, 0.55), ("psvt", 20.2, 1.0), ("psvt", 20.2, 1.045),
+     ("psvt", 20.2, 7.005), ("nsvt", 18.795, 0.42), ("nsvt", 20.2, 0.435), ("plvt", 0.805, 0.55), ("plvt", 20.2, 0.535)],
+)
+def test_sizes_just_outside_a_window_are_drawn(device, l, width):
+    tech = techfile.load()
+    sizes, _ = drawn_size(primitives.draw(device, l, width, 1), tech)
+    assert sizes == [(tech.nm(l), tech.nm(width))]
 
 
 def test_unknown_gate_style_is_refused():
@@ -254,8 +292,8 @@ def drawn_size(cell, tech):
         ("nnvt", 0.5, 101, 1),
         ("nsvt", 0.155, 1.205, 3),
         ("psvt", 2.0, 3.5, 2),
-        ("nsvt", 20.2, 0.42, 1),
-        ("psvt", 20.0, 0.42, 1),
+        ("nsvt", 20.2, 0.435, 1),
+        ("psvt", 20.2, 0.56, 1),
         ("nsvt", 0.15, 1010, 1),
         ("psvt", 0.15, 1010, 1),
     ],
@@ -426,43 +464,102 @@ def test_model_ranges_are_the_kits_bins():
         assert holes(bins[model]) == [], model
         union_l = [min(b[0] for b in bins[model]), max(b[1] for b in bins[model])]
         union_w = [min(b[2] for b in bins[model]), max(b[3] for b in bins[model])]
-        # a range narrower than the bins must say why
-        if "range_reason" in spec:
-            assert union_l[0] <= spec["l_range"][0] < spec["l_range"][1] <= union_l[1], model
-            assert union_w[0] <= spec["w_range"][0] < spec["w_range"][1] <= union_w[1], model
-            assert spec["l_range"] != pytest.approx(union_l) or spec["w_range"] != pytest.approx(union_w), model
-        else:
-            assert spec["l_range"] == pytest.approx(union_l, rel=1e-9), model
-            assert spec["w_range"] == pytest.approx(union_w, rel=1e-9), model
+        assert spec["l_range"] == pytest.approx(union_l, rel=1e-9), model
+        assert spec["w_range"] == pytest.approx(union_w, rel=1e-9), model
+        for window in spec.get("refused", []):
+            assert sorted(window) == ["corner", "fails", "l", "w"], model
+            assert spec["l_range"][0] <= window["l"][0] < window["l"][1] <= spec["l_range"][1], model
+            assert spec["w_range"][0] <= window["w"][0] < window["w"][1] <= spec["w_range"][1], model
+            assert window["l"][0] <= window["fails"][0] <= window["l"][1], model
+            assert window["w"][0] <= window["fails"][1] <= window["w"][1], model
+            assert window["corner"] in PROCESS_CORNERS, model
 
 
-def drawable(tech, bounds):
-    """The lowest and highest grid points inside a range in um, in database units."""
+def drawable(tech, low, high):
+    """The lowest and highest grid points from low to high in um, in database units."""
     grid = tech.nm(tech.grid)
-    low, high = (tech.nm(value) for value in bounds)
-    return -(-low // grid) * grid, high // grid * grid
+    return -(-tech.nm(low) // grid) * grid, tech.nm(high) // grid * grid
 
 
-def test_ngspice_finds_a_bin_at_every_corner_that_is_drawn(tmp_path):
+def probe_points(tech, device):
+    """Sizes in um at the corners of the device's range and just outside each refused window, where drawn.
+
+    Outside a window the points lie one grid step beyond its corners and
+    beyond the size that fails, on all four sides.
+    """
+    spec = tech.devices[device]
+    step = tech.nm(tech.grid)
+    candidates = [(l, w) for l in drawable(tech, *spec["l_range"]) for w in drawable(tech, *spec["w_range"])]
+    for window in spec.get("refused", []):
+        (l_low, l_high), (w_low, w_high) = ((tech.nm(low), tech.nm(high)) for low, high in (window["l"], window["w"]))
+        l_fail, w_fail = (tech.nm(value) for value in window["fails"])
+        for l in (l_low, l_high, l_fail):
+            candidates += [(l, w_low - step), (l, w_high + step)]
+        for w in (w_low, w_high, w_fail):
+            candidates += [(l_low - step, w), (l_high + step, w)]
+    points = []
+    for l, w in dict.fromkeys(candidates):
+        l_um, w_um = round(l * tech.dbu, 6), round(w * tech.dbu, 6)
+        try:
+            primitives.check_request(device, l_um, w_um, 1, "one_side", "sky130")
+        except DrawError:
+            continue
+        points.append((l_um, w_um))
+    return points
+
+
+def run_ngspice(folder, decks):
+    """Operating points of named decks, each a process corner and its instances, run side by side.
+
+    Return the exit status and output of each deck by name.
+    """
     assert shutil.which("ngspice"), "ngspice is not on the path"
     library = kit_file("libs.tech/combined/sky130.lib.spice")
+
+    def run(name):
+        corner, instances = decks[name]
+        lines = [f"* operating point at {corner}", f".lib {library} {corner}"] + instances
+        lines += ["Vg g 0 0.5", "Vd d 0 0.1", ".control", "op", "print i(Vd)", ".endc", ".end"]
+        (folder / name).mkdir()
+        (folder / name / "deck.spice").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(
+            ["ngspice", "-b", "deck.spice"], cwd=folder / name, capture_output=True, text=True, timeout=300,
+        )
+        return done.returncode, done.stdout + done.stderr
+
+    with ThreadPoolExecutor(max_workers=min(len(decks), len(os.sched_getaffinity(0)))) as pool:
+        return dict(zip(decks, pool.map(run, decks)))
+
+
+def test_ngspice_simulates_the_drawable_bounds_at_every_corner(tmp_path):
     tech = techfile.load()
-    lines = ["* the drawable corners of each model's bins", f".lib {library} tt"]
+    instances = []
     for device, spec in tech.devices.items():
-        for l in drawable(tech, spec["l_range"]):
-            for w in drawable(tech, spec["w_range"]):
-                l_um, w_um = round(l * tech.dbu, 6), round(w * tech.dbu, 6)
-                primitives.check_request(device, l_um, w_um, 1, "one_side", "sky130")
-                lines.append(f"X{device}_{l}_{w} d g 0 0 {spec['model']} L={l_um} W={w_um} nf=1")
-    lines += ["Vg g 0 0.5", "Vd d 0 0.1", ".control", "op", "print i(Vd)", ".endc", ".end"]
-    deck = tmp_path / "corners.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output[-2000:]
-    assert "could not find a valid modelname" not in output
-    current = re.search(r"^i\(vd\) = (\S+)", output, re.MULTILINE)
-    assert current and math.isfinite(float(current.group(1))), output[-2000:]
+        points = probe_points(tech, device)
+        assert points, device
+        for index, (l, w) in enumerate(points):
+            instances.append(f"X{device}_{index} d g 0 0 {spec['model']} L={l} W={w} nf=1")
+    results = run_ngspice(tmp_path, {corner: (corner, instances) for corner in PROCESS_CORNERS})
+    for corner, (status, output) in results.items():
+        stopped = re.search(r"model (\S+) of device instance (\S+)", output)
+        assert status == 0 and "Fatal" not in output, (corner, stopped.groups() if stopped else output[-2000:])
+        assert "could not find a valid modelname" not in output, corner
+        current = re.search(r"^i\(vd\) = (\S+)", output, re.MULTILINE)
+        assert current and math.isfinite(float(current.group(1))), (corner, output[-2000:])
+
+
+def test_every_refused_window_holds_a_size_that_ngspice_stops_on(tmp_path):
+    tech = techfile.load()
+    decks = {}
+    for device, spec in tech.devices.items():
+        for index, window in enumerate(spec.get("refused", [])):
+            l, w = window["fails"]
+            decks[f"{device}_{index}"] = (window["corner"], [f"X1 d g 0 0 {spec['model']} L={l} W={w} nf=1"])
+    assert decks
+    results = run_ngspice(tmp_path, decks)
+    simulated = [name for name, (status, output) in results.items()
+                 if status == 0 or not re.search(r"Fatal: Pclm = \S+ is not positive", output)]
+    assert simulated == []
 
 
 @pytest.mark.parametrize(

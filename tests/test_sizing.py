@@ -65,6 +65,15 @@ def test_unknown_kit_is_refused(tmp_path):
     assert not (tmp_path / "cache").exists()
 
 
+def test_long_devices_keep_the_fingerings_outside_the_refused_windows():
+    # the kit's cards fail at nsvt 18.8 to 20.2 um by 0.42 to 0.43 um and at psvt
+    # 19.96 to 20.2 um by 0.42 to 0.51 um, so only those fingerings drop out
+    assert sizing.check(sizing.Request("nsvt", 19.0, 4, 1.2, 0.6)) == [1, 2, 4, 5, 8]
+    assert sizing.check(sizing.Request("psvt", 20.1, 4, -1.2, -0.6)) == [1, 2, 4, 5]
+    with pytest.raises(sizing.SizeError, match="no finger count gives 0.42 um of nsvt .*refused"):
+        sizing.check(sizing.Request("nsvt", 19.0, 0.42, 1.2, 0.6))
+
+
 def test_legal_finger_counts_keep_the_grid():
     assert sizing.check(sizing.Request("nlvt", 0.15, 4, 1.2, 1.2)) == [1, 2, 4, 5, 8]
     assert sizing.check(sizing.Request("nlvt", 0.15, 0.42, 1.2, 1.2)) == [1]

@@ -1,8 +1,12 @@
+import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-from liens import extract, structures, study
+from liens import extract, primitives, structures, study
 from liens import tech as techfile
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,8 +60,8 @@ def test_ringless_structure_extracts_to_its_schematic(tmp_path, device):
     layout, top = structures.ringless_layout(device)
     gds = tmp_path / f"{top.name}.gds"
     layout.write(str(gds))
-    netlist = extract.extract(gds, top.name, tmp_path, resistance=False)
-    assert set(netlist.ports) >= set(structures.RINGLESS_PORTS)
+    netlist = extract.extract(gds, top.name, tmp_path, ports=structures.RINGLESS_PORTS)
+    assert sorted(netlist.ports) == sorted(structures.RINGLESS_PORTS)
     assert len(netlist.devices) == structures.RINGLESS_FINGERS
     for item in netlist.devices:
         assert item.model == tech.devices[device]["model"]
@@ -65,3 +69,41 @@ def test_ringless_structure_extracts_to_its_schematic(tmp_path, device):
         assert item.params["l"] == pytest.approx(tech.devices[device]["l_min"], abs=1e-6)
         assert item.nets[3].split(".")[0] == "B"
         assert {item.nets[0].split(".")[0], item.nets[2].split(".")[0]} == {"S", "D"}
+
+
+@pytest.mark.parametrize("device", structures.ringless_devices())
+def test_ringless_structure_has_one_tap_and_labels_every_port(device):
+    tech = techfile.load()
+    layout, top = structures.ringless_layout(device)
+    assert top.name == f"liens_ringless_{device}"
+    assert list(top.each_child_cell()) == []
+    pins = layout.layer(*tech.layers["met1_pin"])
+    names = sorted(shape.text_string for shape in top.shapes(pins).each() if shape.is_text())
+    assert names == sorted(structures.RINGLESS_PORTS)
+    taps = kdb.Region(top.shapes(layout.layer(*tech.layers["tap"]))).merged()
+    assert taps.count() == 1
+    record = primitives.described(top)
+    assert (record.body, record.fingers, record.unit_width) == ("none", structures.RINGLESS_FINGERS, 420)
+    assert taps.bbox().right == record.tap_edges["left"]
+
+
+def test_every_ringless_structure_is_signed_off():
+    with open(ROOT / "signoff" / "liens_devices.toml", "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    assert [name for name in cells if name.startswith("liens_ringless_")] == [
+        structures.ringless_name(device) for device in structures.ringless_devices()
+    ]
+
+
+def test_layout_generator_writes_the_ringless_structures(tmp_path):
+    run = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "liens_sweep.py"), "--out", str(tmp_path), "nnvt"],
+        capture_output=True, text=True, timeout=300,
+    )
+    assert run.returncode == 0, run.stderr
+    names = ["liens_sweep_nnvt"] + [structures.ringless_name(device) for device in structures.ringless_devices()]
+    assert sorted(path.stem for path in tmp_path.glob("*.gds")) == sorted(names)
+    for name in names:
+        layout = kdb.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        assert [cell.name for cell in layout.top_cells()] == [name]

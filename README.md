@@ -106,7 +106,7 @@ Everything under `build/` is generated. GDS, extracted netlists and logs are nev
 
 ## Primitives
 
-`liens.primitives.draw` returns a klayout.db cell. Fingers share their diffusion, alternating source and drain from a source at the left, so an even finger count has a source at both ends. Every diffusion stripe carries a contact column, a local-interconnect stripe and a metal1 stripe. The poly fingers join a poly bar below the diffusion, contacted once per finger to a metal1 gate strap. With `gate="both_sides"` a second bar above the diffusion is contacted at both ends and fed by metal1 rails from the gate strap. The source stripes rise to a metal1 strap at the top, and the drain stripes meet a metal2 strap through via1 just below it. With `body="ring"`, the default, a tap ring holds the body.
+`liens.primitives.draw(device, l, unit_width, fingers, gate="one_side", body="ring")` returns a klayout.db cell. Fingers share their diffusion, alternating source and drain from a source at the left, so an even finger count has a source at both ends. Every diffusion stripe carries a contact column, a local-interconnect stripe and a metal1 stripe. The poly fingers join a poly bar below the diffusion, contacted once per finger to a metal1 gate strap. With `gate="both_sides"` a second bar above the diffusion is contacted at both ends and fed by metal1 rails from the gate strap. The source stripes rise to a metal1 strap at the top, and the drain stripes meet a metal2 strap through via1 just below it. With `body="ring"`, the default, a tap ring holds the body.
 
 | device | model | minimum L |
 |---|---|---|
@@ -116,16 +116,39 @@ Everything under `build/` is generated. GDS, extracted netlists and logs are nev
 | nsvt | sky130_fd_pr__nfet_01v8 | 0.15 um |
 | psvt | sky130_fd_pr__pfet_01v8 | 0.15 um |
 
+nsvt and psvt are thin-oxide regular-Vt devices without an lvtn marker. Magic's sky130A technology file extracts them as nfet_01v8 and pfet_01v8 from the diffusion under nsdm, and under psdm inside the nwell.
+
 | port | placed on |
 |---|---|
 | G | the metal1 gate strap |
 | D | the middle drain stripe |
 | S | the metal1 source strap |
-| B | the bottom side of the tap ring, or the caller's tap |
+| B | the bottom side of the tap ring, or the metal1 of the tap that `draw_tap` draws |
 
-With `body="none"` the device is drawn without its ring, for cells that share diffusion and take their body from one tap per row or per pair of cells. Its own implant, its nwell for a p device, its markers and, for nnvt, its thick oxide still enclose it by their rules, and no B port is labelled. The record that `described(cell)` returns holds the implant, well and oxide boxes and `tap_edges`, the nearest x on each side where a tap diffusion may start. `draw_tap(cell, side)` draws such a tap into the cell, a ptap for an n device and an ntap under the device's nwell for a p device, abutting the device's implant, and labels B on its metal1. A ringless name ends in `_ringless`.
+Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic reads as ports. Cell names are written in fixed point from whole database units, such as `liens_nlvt_l0p15_w1p2_nf16`.
 
-Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic reads as ports. The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them. The bins of each of these models fill their range without holes. psvt stops at L = 20 um, short of its bins' 20.2 um, because the card of bin 41 of pfet_01v8 has a negative pclm above 20 um at unit widths under 0.52 um, which ngspice refuses as fatal.
+### Ringless form
+
+With `body="none"` the device is drawn without its ring and no B port is labelled, for cells that share diffusion and take their body from one tap per row or per pair of cells. The name ends in `_ringless`, so a ringed and a ringless device of one size can share a layout, and apart from the ring and its implants both forms are the same shapes. The device's implant encloses the diffusion by nsd.5a above and below and by nsd.7 at both ends, where a tap's opposite implant may abut it. A p device keeps an nwell that encloses its diffusion by difftap.8 and is at least nwell.1 wide, and plvt's lvtn coincides with that nwell, which lvtn.10 allows in place of its 0.38 um enclosure. nnvt keeps its lvtn and native markers, and its thick oxide covers the whole device with difftap.22 around the diffusion.
+
+The record that `described(cell)` returns tells the caller where the body tap goes.
+
+| field | ringless device |
+|---|---|
+| `body` | `"none"`, against `"ring"` for a ringed device |
+| `implant` | the device's nsdm or psdm box |
+| `well` | the nwell box of a p device, None for an n device |
+| `oxide` | the hvi box of nnvt, None for a thin-oxide device |
+| `tap_edges` | for `"left"` and `"right"`, the x nearest the device at which a tap diffusion may end |
+| `ring_outer`, `ring_inner`, `ring_pin` | None |
+
+A tap diffusion at or beyond `tap_edges` keeps the device's tap rule from its diffusion (difftap.3, and difftap.15b for nnvt), nsd.7 from its implant, and poly.5, li.3 and m1.2 from its poly, local interconnect and metal1, provided that the tap's own local interconnect and metal1 lie inside its diffusion across. The tap of a p device must lie inside an nwell joined to the device's, and the tap of nnvt inside its thick oxide.
+
+`draw_tap(cell, side="left")` draws such a tap into the cell of a ringless device and returns its metal1 box. It is a ptap for an n device and an ntap for a p device, as tall as the diffusion, with one contact column. Its implant abuts the device's, the nwell or thick oxide grows over device and tap as one region, and B is labelled on its metal1 unless `ports=False`. A ringed device, a side other than left or right, and a `ports` that is not True or False are refused.
+
+### Sizes
+
+The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them. The bins of each of these models fill their range without holes.
 
 | device | L range, um | unit width range, um |
 |---|---|---|
@@ -133,9 +156,22 @@ Ports are text on the metal1 pin layer (68/16) over a pin shape, which Magic rea
 | plvt | 0.35 to 20.2 | 0.42 to 1010 |
 | nnvt | 0.5 to 0.908 | 0.42 to 101 |
 | nsvt | 0.15 to 20.2 | 0.42 to 1010 |
-| psvt | 0.15 to 20 | 0.42 to 1010 |
+| psvt | 0.15 to 20.2 | 0.42 to 1010 |
 
-A request that the drawer cannot honour is refused with `DrawError` before anything is drawn: an L or unit width outside that range (an L typed in nm among them), a length off the 5 nm grid, a finger count that is not a whole number of at least 1, an unknown device, gate style or kit (the kit is a name that `liens.tech.kits()` lists, never a path), and a cell name that the layout already holds. Drawing the same request twice into one layout is refused for that reason: place the existing cell again, or pass another `name=`. Numbers of numpy types are accepted and kept as plain Python numbers. Cell names are written in fixed point from whole database units, such as `liens_nlvt_l0p15_w1p2_nf16`.
+Inside these ranges, the kit's cards of three models give a negative pclm in a few windows of L and unit width at one process corner or more, and ngspice stops on its parameter check there. The drawer refuses every size in such a window. `liens/tech/sky130.toml` records each window with the corner that the tests run and a size that fails there. The windows were found by operating points at every bin corner at tt, ss, ff, sf and fs, bounded by halving along the bin edges and rounded outwards. Every other size in the ranges simulates at those five corners, which the tests confirm at the corners of each range and just outside each window.
+
+| device | L, um | unit width, um | fails at |
+|---|---|---|---|
+| plvt | 0.81 to 20.2 | 0.54 to 0.55 | ff |
+| nsvt | 18.8 to 20.2 | 0.42 to 0.43 | ss |
+| psvt | 19.96 to 20.2 | 0.42 to 0.51 | all five corners |
+| psvt | 6.19 to 20.2 | 0.51 to 0.55 | ff |
+| psvt | 5.94 to 20.2 | 1.005 to 1.04 | ss |
+| psvt | 7.97 to 20.2 | 6.97 to 7 | ff |
+
+### Refusals
+
+A request that the drawer cannot honour is refused with `DrawError` before anything is drawn: an L or unit width outside its range (an L typed in nm among them) or inside a refused window, a length off the 5 nm grid, a finger count that is not a whole number of at least 1, an unknown device, gate style, body style or kit (the kit is a name that `liens.tech.kits()` lists, never a path), and a cell name that the layout already holds. Drawing the same request twice into one layout is refused for that reason: place the existing cell again, or pass another `name=`. Numbers of numpy types are accepted and kept as plain Python numbers.
 
 ## Extraction
 
@@ -174,6 +210,18 @@ Each test stays in as an expected failure (strict), so CI passes while the miss 
 
 ## Test structures
 
-`liens_sweep_nlvt`, `liens_sweep_plvt` and `liens_sweep_nnvt` each hold the 11 devices of the study, 16 fingers at the minimum L, unit widths 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 7, 8 and 10 um. Neighbouring devices share one side of their tap rings, so the body B is one net, and each source strap rises on metal2 to one bus S. Device k has its own ports Gk and Dk. The schematic netlists are typed from the same parameter table and the rule values, not from the layout.
+`liens_sweep_nlvt`, `liens_sweep_plvt` and `liens_sweep_nnvt` each hold the 11 devices of the study, 16 fingers at the minimum L, unit widths 1.2, 1.5, 2, 2.5, 3, 4, 5, 6, 7, 8 and 10 um. Neighbouring devices share one side of their tap rings, so the body B is one net, and each source strap rises on metal2 to one bus S. Device k has its own ports Gk and Dk.
 
-`liens_ringless_nlvt`, `liens_ringless_plvt`, `liens_ringless_nnvt`, `liens_ringless_nsvt` and `liens_ringless_psvt` each hold one ringless primitive of 4 fingers of 0.42 um at the minimum L, with a tap drawn by `draw_tap` on its left, and ports G, D, S and B. They show that a ringless device placed beside a tap is clean. `signoff run signoff/liens_devices.toml --only drc,lvs,pex` on this stage's tree passed drc, lvs and pex for all five, with areas of 5.2 to 8.1 um^2 against 8.2 um^2 for a single ringed finger.
+Each ringless structure holds one ringless primitive of 4 fingers of 0.42 um at its device's minimum L, drawn straight into the top cell, with the tap of `draw_tap` on its left. The top cell carries the ports G, D, S and B. The structures show that a ringless device with a tap beside it is clean and extracts to its model. `layout/liens_sweep.py` writes all five at every run, beside the sweeps that it is asked for.
+
+| cell | model | L, um | area, um^2 |
+|---|---|---|---|
+| liens_ringless_nlvt | sky130_fd_pr__nfet_01v8_lvt | 0.15 | 5.27 |
+| liens_ringless_plvt | sky130_fd_pr__pfet_01v8_lvt | 0.35 | 7.01 |
+| liens_ringless_nnvt | sky130_fd_pr__nfet_03v3_nvt | 0.5 | 8.13 |
+| liens_ringless_nsvt | sky130_fd_pr__nfet_01v8 | 0.15 | 5.18 |
+| liens_ringless_psvt | sky130_fd_pr__pfet_01v8 | 0.15 | 5.50 |
+
+The areas are those that `signoff run signoff/liens_devices.toml --only drc,lvs,pex` reported on this stage's tree, where all five structures passed drc, lvs and pex. A single ringed finger of 0.42 by 0.15 um takes 8.2 um^2.
+
+The schematic netlists of all the structures are typed from the same parameters and the rule values, not from the layout, by `structures/liens_sweep.py`.
