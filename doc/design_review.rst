@@ -289,8 +289,8 @@ R12. CI time over 60 minutes on 2 cores
    corner, three AC runs each on the netlist without resistance, since its
    devices share only ideal source and body nodes. The study's points take
    one process per device for all of their forms. On a clean clone with an
-   empty HOME, ``.ci/run`` took 233 s under ``taskset -c 0,1``, with 184 s
-   of pytest and the nine sign-off benches and the fault in 23 s. The
+   empty HOME, ``.ci/run`` took 295 s under ``taskset -c 0,1``, with 241 s
+   of pytest and the nine sign-off benches and the fault in 24 s. The
    timing is made again whenever benches are added.
 
 Findings of the finger study

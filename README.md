@@ -21,7 +21,7 @@ Each command sets up a fresh machine of the project's kind first: Debian package
 4. `signoff lock`, which compares the limits files and the pending list under `signoff/` with the locked copies of the specification. A limits file that differs, or a pending row that the lock does not allow, fails here.
 5. `signoff run`, whose last line is the verdict and the last line of `make check`.
 
-On a clean clone with an empty HOME, `.ci/run` took 233 s of wall time on two cores (`taskset -c 0,1`), set-up of the virtual environment included: 184 s of pytest, and 23 s for the nine sign-off benches and the drop_cp fault. `make study` took 31 s on eight cores.
+On a clean clone with an empty HOME, `.ci/run` took 295 s of wall time on two cores (`taskset -c 0,1`), set-up of the virtual environment included: 241 s of pytest, and 24 s for the nine sign-off benches and the drop_cp fault. `make study` took 31 s on eight cores.
 
 ### The study command
 
