@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from liens import process
+from liens import tech as techfile
 
 MAGIC_TIMEOUT = 900
 
@@ -54,13 +55,10 @@ class Netlist:
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractError("PDK_ROOT is not set; the kit's magicrc is found under $PDK_ROOT/sky130A")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise ExtractError(f"the kit's magicrc is missing: {path}")
-    return path
+    try:
+        return techfile.kit_file("libs.tech/magic/sky130A.magicrc", "the kit's magicrc")
+    except techfile.TechError as error:
+        raise ExtractError(str(error)) from None
 
 
 def tcl_word(text):
@@ -334,9 +332,10 @@ def capacitance_between(netlist, first, second):
 
 def kit_poly_sheet():
     """Sheet resistance of gate poly in ohm, from the extract section of the kit's Magic technology file."""
-    path = magicrc().parent / "sky130A.tech"
-    if not path.is_file():
-        raise ExtractError(f"the kit's Magic technology file is missing: {path}")
+    try:
+        path = techfile.kit_file("libs.tech/magic/sky130A.tech", "the kit's Magic technology file")
+    except techfile.TechError as error:
+        raise ExtractError(str(error)) from None
     match = re.search(r"^\s*resist\s+\(allpolynonres\)/active\s+([0-9.]+)", path.read_text(), re.M)
     if not match:
         raise ExtractError(f"{path} gives no sheet resistance for poly")

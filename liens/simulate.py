@@ -213,12 +213,12 @@ def simulate(sweep, header, folder, ngspice="ngspice", timeout=None):
 
 def kit_header(corner="tt", temp=27, parameters=None):
     """Model and corner lines for a run outside signoff, from the kit under PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulateError("PDK_ROOT is not set; the models are found under $PDK_ROOT/sky130A")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise SimulateError(f"the kit's model library is missing: {library}")
+    from liens import tech as techfile
+
+    try:
+        library = techfile.kit_file("libs.tech/combined/sky130.lib.spice", "the kit's model library")
+    except techfile.TechError as error:
+        raise SimulateError(str(error)) from None
     lines = [f'.lib "{library}" {corner}', f".temp {temp:g}"]
     for name, value in (parameters or {}).items():
         lines.append(f".param {name}={value:g}")

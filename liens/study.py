@@ -267,15 +267,12 @@ def simulate_schematic(device, folder):
 
 def bin_edges(device, kit="sky130"):
     """Unit widths between the study's first and last at which the kit's model changes bin, at the study's L."""
-    import os
     import re
 
     from liens import tech as techfile
 
     model = techfile.load(kit).devices[device]["model"]
-    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/continuous/models_fet.spice"
-    if not path.is_file():
-        raise FileNotFoundError(f"the kit's model file is missing: {path}")
+    path = techfile.kit_file("libs.tech/combined/continuous/models_fet.spice", "the kit's model file")
     text = path.read_text().lower()
     body = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends", text, re.M | re.S)
     if not body:

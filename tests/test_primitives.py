@@ -19,6 +19,13 @@ DEVICES = ("nlvt", "plvt", "nnvt", "nsvt", "psvt")
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
+def assert_draws_nothing(request_args, message):
+    layout = kdb.Layout()
+    with pytest.raises(DrawError, match=message):
+        primitives.draw(*request_args, layout=layout)
+    assert layout.cells() == 0
+
+
 @pytest.mark.parametrize(
     "request_args, message",
     [
@@ -46,10 +53,7 @@ PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
     ],
 )
 def test_refused_requests_draw_nothing(request_args, message):
-    layout = kdb.Layout()
-    with pytest.raises(DrawError, match=message):
-        primitives.draw(*request_args, layout=layout)
-    assert layout.cells() == 0
+    assert_draws_nothing(request_args, message)
 
 
 @pytest.mark.parametrize(
@@ -72,10 +76,7 @@ def test_refused_requests_draw_nothing(request_args, message):
     ],
 )
 def test_requests_past_the_model_bins_draw_nothing(request_args, message):
-    layout = kdb.Layout()
-    with pytest.raises(DrawError, match=message):
-        primitives.draw(*request_args, layout=layout)
-    assert layout.cells() == 0
+    assert_draws_nothing(request_args, message)
 
 
 @pytest.mark.parametrize(
@@ -95,10 +96,7 @@ def test_requests_past_the_model_bins_draw_nothing(request_args, message):
     ],
 )
 def test_requests_where_the_card_fails_draw_nothing(request_args, message):
-    layout = kdb.Layout()
-    with pytest.raises(DrawError, match=message):
-        primitives.draw(*request_args, layout=layout)
-    assert layout.cells() == 0
+    assert_draws_nothing(request_args, message)
     with pytest.raises(DrawError, match=message):
         primitives.check_request(*request_args, "one_side", "sky130")
 

@@ -1,3 +1,4 @@
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +8,17 @@ TECH_DIR = Path(__file__).parent
 
 class TechError(ValueError):
     pass
+
+
+def kit_file(relative, what):
+    """A file of the sky130A kit under PDK_ROOT, refused when PDK_ROOT is unset or the file is missing."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise TechError(f"PDK_ROOT is not set; {what} is found under $PDK_ROOT/sky130A")
+    path = Path(root) / "sky130A" / relative
+    if not path.is_file():
+        raise TechError(f"{what} is missing: {path}")
+    return path
 
 
 @dataclass(frozen=True)
