@@ -73,8 +73,7 @@ def check(request, objective="ft"):
     try:
         primitives.check_request(request.device, request.l, spec["w_range"][1], 1, "one_side", request.kit)
     except primitives.DrawError as error:
-        if "refused" not in str(error):
-            raise SizeError(str(error)) from None
+        raise SizeError(str(error)) from None
 
     # finger counts whose unit width is drawable
     grid = tech.nm(tech.grid)

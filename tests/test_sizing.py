@@ -65,6 +65,15 @@ def test_unknown_kit_is_refused(tmp_path):
     assert not (tmp_path / "cache").exists()
 
 
+def test_no_refused_window_reaches_the_widest_finger():
+    # sizing judges L at the widest finger, which must then be drawable at every L
+    from liens import tech as techfile
+
+    for device, spec in techfile.load().devices.items():
+        for window in spec.get("refused", []):
+            assert window["w"][1] < spec["w_range"][1], device
+
+
 def test_long_devices_keep_the_fingerings_outside_the_refused_windows():
     # the kit's cards fail at nsvt 18.8 to 20.2 um by 0.42 to 0.43 um and at psvt
     # 19.96 to 20.2 um by 0.42 to 0.51 um, so only those fingerings drop out
