@@ -1,0 +1,188 @@
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from liens import cellsizes, extract, method, simulate, sizing
+from liens import tech as techfile
+from liens.primitives import DrawError
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "sizing" / "cim_column.toml"
+COMMAND = "build/venv/bin/python sizing/cim_column.py"
+VDD = 1.2
+CORNER = "tt"
+OBJECTIVE = "cin"
+
+PULL_UP = ("Latch pull-up at the logic minimum. A write pulls its node low through the access device against it, "
+           "so it is kept as weak as the rules allow.")
+PULL_DOWN = ("Latch pull-down at the logic minimum. The cell reads through its own stack, so Q and QB never carry "
+             "a read current and no read-stability ratio asks for more width.")
+ACCESS = ("Write access at the logic minimum. At equal minimum size the n access device drives about three times "
+          "the current of the p pull-up it writes against at tt, and only WWL sees its gate.")
+NAND = ("NAND2 at the logic minimum. It drives only the two gates of the output inverter on XEB, and a wider "
+        "device would add load on X and on EVAL, which fans out to every row and reference driver.")
+
+
+@dataclass(frozen=True)
+class Fixed:
+    device: str
+    l: float
+    width: float
+    rule: str
+
+
+@dataclass(frozen=True)
+class Sized:
+    device: str
+    l: float
+    width: float
+    point: str
+
+
+# the read stack's points come from V(RN); the driver output is taken at mid-swing
+CELLS = {
+    "cim_bitcell": {
+        "MPL": Fixed("psvt", 0.15, 0.42, PULL_UP),
+        "MPR": Fixed("psvt", 0.15, 0.42, PULL_UP),
+        "MNL": Fixed("nsvt", 0.15, 0.42, PULL_DOWN),
+        "MNR": Fixed("nsvt", 0.15, 0.42, PULL_DOWN),
+        "MAL": Fixed("nsvt", 0.15, 0.42, ACCESS),
+        "MAR": Fixed("nsvt", 0.15, 0.42, ACCESS),
+        "MRU": Sized("nsvt", 1.0, 0.42, "upper"),
+        "MRL": Sized("nsvt", 0.15, 0.42, "lower"),
+    },
+    "cim_refcell": {
+        "MRU": Sized("nsvt", 1.0, 0.42, "upper"),
+        "MRL": Sized("nsvt", 0.15, 0.42, "lower"),
+    },
+    "cim_rowdrv": {
+        "MPX": Fixed("psvt", 0.15, 0.42, NAND),
+        "MPE": Fixed("psvt", 0.15, 0.42, NAND),
+        "MNE": Fixed("nsvt", 0.15, 0.42, NAND),
+        "MNX": Fixed("nsvt", 0.15, 0.42, NAND),
+        "MPO": Sized("psvt", 0.15, 0.42, "output p"),
+        "MNO": Sized("nsvt", 0.15, 0.42, "output n"),
+    },
+}
+
+
+def read_stack_point(folder):
+    """V(RN) and the stack current at tt with RBL, Q and RWL at vdd, schematic level."""
+    lines = [*simulate.kit_header(CORNER, sizing.HEADER_TEMP, {}),
+             "XMRU rbl q rn 0 sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1",
+             "XMRL rn rwl 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1",
+             f"VRBL rbl 0 {VDD:g}", f"VQ q 0 {VDD:g}", f"VRWL rwl 0 {VDD:g}",
+             ".control", "op", "print v(rn) i(vrbl)", ".endc", ".end"]
+    log = simulate.run("\n".join(lines) + "\n", folder)
+    printed = dict(re.findall(r"^(v\(rn\)|i\(vrbl\)) = (\S+)$", log, re.M | re.I))
+    try:
+        rn, current = float(printed["v(rn)"]), -float(printed["i(vrbl)"])
+    except (KeyError, ValueError):
+        raise simulate.SimulateError(f"no V(RN) or I(VRBL) in {Path(folder) / 'ngspice.out'}") from None
+    if not 0 < rn < VDD / 2 or not current > 0:
+        raise simulate.SimulateError(f"V(RN) = {rn:g} V and I(RBL) = {current:g} A are not a conducting read stack")
+    return rn, current
+
+
+def biases(rn):
+    upper = round(VDD - rn, 3)
+    return {"upper": (upper, upper), "lower": (VDD, round(rn, 3)),
+            "output n": (VDD / 2, VDD / 2), "output p": (-VDD / 2, -VDD / 2)}
+
+
+def value(item):
+    if isinstance(item, str):
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, (list, tuple)):
+        return "[" + ", ".join(value(part) for part in item) + "]"
+    if isinstance(item, bool) or not isinstance(item, (int, float)):
+        raise TypeError(f"no TOML form for {item!r}")
+    return str(item) if isinstance(item, int) else repr(float(item))
+
+
+def document(rn, current, picks, tech):
+    lines = [f"# Written by {COMMAND}; do not edit by hand.",
+             "# Change the script and run it again. Figures are liens size predictions at tt, 27 C.", "",
+             f"[{cellsizes.READ_STACK}]", f"corner = {value(CORNER)}", f"temp_c = {sizing.HEADER_TEMP}",
+             f"vdd = {value(VDD)}", f"rn_v = {value(round(rn, 4))}", f"current_ua = {value(round(current * 1e6, 2))}"]
+    for cell, instances in CELLS.items():
+        for name, item in instances.items():
+            spec = tech.devices[item.device]
+            lines += ["", f"[{cell}.{name}]", f"device = {value(item.device)}", f"model = {value(spec['model'])}",
+                      f"l_um = {value(item.l)}"]
+            if isinstance(item, Fixed):
+                lines += [f"w_um = {value(item.width)}", "fingers = 1", f"rule = {value(item.rule)}"]
+                continue
+            request, rows, chosen = picks[cell, name]
+            row = rows[chosen]
+            lines += [f"w_um = {value(row['unit_width_um'])}", f"fingers = {value(row['fingers'])}",
+                      f"objective = {value(OBJECTIVE)}", f"bias = {value([request.vgs, request.vds])}",
+                      f"candidates = {len(rows)}"]
+            lines += [f"{figure} = {value(row[figure])}" for figure in cellsizes.PICK_FIGURES]
+    return "\n".join(lines) + "\n"
+
+
+def write(cache, jobs):
+    start = time.monotonic()
+    tech = techfile.load()
+
+    # operating point of the read stack
+    rn, current = read_stack_point(cache / "read_stack")
+    print(f"cim_column.py: V(RN) = {rn * 1e3:.1f} mV, I(RBL) = {current * 1e6:.2f} uA at {CORNER}", flush=True)
+    points = biases(rn)
+
+    # one liens size run per distinct request
+    requests = {}
+    for cell, instances in CELLS.items():
+        for name, item in instances.items():
+            if isinstance(item, Sized):
+                requests[cell, name] = sizing.Request(item.device, item.l, item.width, *points[item.point])
+    distinct = sorted(set(requests.values()), key=lambda request: (request.device, request.l, request.vgs))
+    for request in distinct:
+        sizing.check(request, OBJECTIVE)
+
+    def run(request):
+        label = f"{request.device} L = {request.l:g} at {request.vgs:g}, {request.vds:g} V"
+
+        def progress(line, **options):
+            print(f"cim_column.py: {label}: {line}", flush=True)
+
+        rows, chosen, state = sizing.size(request, OBJECTIVE, cache, 1, progress)
+        progress(f"{len(rows)} candidates, {state}")
+        return rows, chosen
+
+    with ThreadPoolExecutor(max_workers=min(jobs, len(distinct))) as pool:
+        results = dict(zip(distinct, pool.map(run, distinct)))
+    picks = {key: (request, *results[request]) for key, request in requests.items()}
+
+    # written, then read back as the comparison reads it
+    text = document(rn, current, picks, tech)
+    cellsizes.parse_sizing(text, "the written sizing")
+    OUTPUT.write_text(text)
+    print(f"cim_column.py: wrote {OUTPUT.relative_to(ROOT)} in {time.monotonic() - start:.1f} s")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"write {OUTPUT.relative_to(ROOT)} with liens size")
+    parser.add_argument("--cache", default="build/size", help="liens size cache folder (default build/size)")
+    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
+                        help="requests sized at once, one extraction each (default: up to 4)")
+    args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        write(Path(args.cache), args.jobs)
+    except (sizing.SizeError, extract.ExtractError, method.MethodError, simulate.SimulateError, DrawError,
+            cellsizes.SizesError, techfile.TechError, OSError) as error:
+        print(f"cim_column.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
