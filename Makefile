@@ -28,7 +28,7 @@ sizing: $(READY)
 netlists: $(READY)
 	$(PYTHON) structures/liens_sweep.py
 
-test: $(READY) schematics
+test: $(READY) schematics gds
 	$(PYTHON) -m pytest -q
 
 pending:

@@ -54,7 +54,7 @@ Findings
    * - R9
      - The energy came to over 1 pJ as budgeted.
      - high
-     - open
+     - partly covered
    * - R10
      - The evaluation budget used the wrong corner extremes.
      - medium
@@ -71,9 +71,13 @@ Findings
 The primitives (``liens/primitives.py``) and the Magic extraction
 (``liens/extract.py``) exist. The three test structures liens_sweep_nlvt,
 liens_sweep_plvt and liens_sweep_nnvt pass DRC, LVS and PEX in
-``signoff run signoff/liens_devices.toml``. No bench of either sign-off
-configuration exists yet. The figures below come from schematic-level
-ngspice runs on the kit's models and from one small Magic extraction.
+``signoff run signoff/liens_devices.toml``, whose benches run the fT check.
+The column's bitcell, reference cell, row driver and 16-row tile pass DRC,
+LVS and PEX in ``signoff run signoff/cim_column.toml``, and the column's own
+benches are not built yet. The Case figures come from the reviews'
+schematic-level ngspice runs on the kit's models and one small Magic
+extraction, and each State says which run of this repository made its
+figures.
 
 R1. fT form used Cgd where H21 needs Cdg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -204,7 +208,12 @@ R7. Reference groups on shared drivers
    in the same layout context as a row.
 :Covered by: The errors of the column bench at every corner, at T = 7, 8
    and 15.
-:State: Open. It comes with the column's cells.
+:State: Open. The cells that the fix asks for exist. cim_refcell is the
+   bitcell's read stack drawn with the same primitives, shared diffusion,
+   tap and tracks, and cim_rowdrv abuts it as it abuts a bitcell, so each
+   reference stack can have its own driver in a row of the bitcell's pitch
+   (``doc/cells.rst``). Both read 13.7 uA at tt after extraction. The
+   column bench that covers the case is not built yet.
 
 R8. Comparator offset budget left out the latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -235,8 +244,12 @@ R9. Energy over 1 pJ as budgeted
    device, the driver sizes and the comparator input capacitance.
 :Covered by: The energy row at tt, and a test that compares the calculated
    energy of one driver with its simulation.
-:State: Open. It comes with the column's cells and with the comparator and
-   column benches.
+:State: Partly covered. ``tests/test_cells.py`` compares the energy of one
+   extracted row driver in cim_tile16, 12.6 fJ at tt, with C V^2 of the
+   7.5 fF that one operation charges on RWL0 and XEB, 10.8 fJ, and a hand
+   figure doubled or halved fails the same comparison. The driver takes
+   more than the architecture's estimate, as ``doc/cells.rst`` says. The
+   energy row needs the column bench.
 
 R10. Evaluation budget used the wrong corner extremes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -271,8 +284,12 @@ R11. LIENS could not size the column's devices
    bins, a width no finger count reaches and a bias outside the device's
    rating, and holds the Cgg of nsvt at L = 1 um within 10 % of the kit's
    operating point plus Magic's gate wiring for 1, 2 and 4 fingers.
-   ``sizing/cim_column.toml`` and the sizing report against the extracted
-   column come with the column's cells.
+   ``sizing/cim_column.toml`` records every device of the bitcell, the
+   reference cell and the row driver, with a ``liens size`` pick and its
+   predicted figures for the read stack and the driver's output devices
+   and a stated rule for the rest, and ``tests/test_cellsizes.py`` holds
+   the schematics and the generator to it. The sizing report against the
+   extracted column comes with the column.
 
 R12. CI time over 60 minutes on 2 cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -367,7 +384,7 @@ Review of the landed primitives
      - state
    * - P1
      - Cells built of ringed primitives exceed the area.
-     - covered for the primitives
+     - covered for the cells
 
 P1. Cells built of ringed primitives exceed the area
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,7 +401,12 @@ P1. Cells built of ringed primitives exceed the area
    which pass drc, lvs and pex at 5.2 to 8.1 um^2, and the ringless tests of
    ``tests/test_primitives.py`` and ``tests/test_structures.py``. The area
    row of the column and the cells' extracted sizes come with the cells.
-:State: Covered for the primitives.
+:State: Covered for the cells. cim_bitcell takes 38.4 um^2, cim_refcell
+   16.7 um^2 and cim_rowdrv 18.8 um^2, each with one tap per row, and the
+   16-row tile 988.5 um^2, all clean in drc, lvs and pex. The bitcell is
+   three times the architecture's estimate of 12 um^2, and ``doc/cells.rst``
+   puts the column at about 2060 um^2 before its own wiring. The area row
+   needs the column's layout.
 
 Second review
 -------------
@@ -405,7 +427,7 @@ case gives a rule that the column must follow.
      - state
    * - S1
      - Active rows that store 0 draw charge from RBL and can give a false 1.
-     - not built yet; on the pending list
+     - cells built; on the pending list
    * - S2
      - The decisions bench can skip count = T, the only case that needs the
        half step.
@@ -443,7 +465,13 @@ S1. Rows storing 0 draw charge from RBL
    The long device stays at RBL, since the same stack with the long device
    below moves RBL by 21 to 28 mV at tt and ff. The case holds for the
    plan.
-:State: Not built yet, and on the pending list.
+:State: The bitcell follows the rule, and ``tests/test_cells.py`` tells the
+   two gate orders apart by the read current at RWL = vdd/2. The disturb
+   bench of ``benches/cells`` runs the case on the extracted cim_tile16 with
+   200 fF on RBL, and RBL moves by 1.5 to 2.2 mV at the lock's corners, by
+   coupling at the RWL edges rather than by charge sharing
+   (``doc/cells.rst``). The column bench's operation is not built yet, and
+   the case stays on the pending list with the decisions row.
 
 S2. Decisions bench skips count = T
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

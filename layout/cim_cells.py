@@ -65,12 +65,12 @@ class Builder:
         self.top.shapes(self.layer[name]).insert(box)
         return box
 
-    def primitive(self, device, l, unique=None):
+    def primitive(self, device, l, unique=None, width=WIDTH, fingers=1):
         """The primitive cell of a request, drawn once per layout unless a cell of its own is asked for."""
-        name = unique or primitives.cell_name(device, l, WIDTH, 1, body="none")
+        name = unique or primitives.cell_name(device, l, width, fingers, body="none")
         if self.layout.has_cell(name):
             return self.layout.cell(name)
-        return primitives.draw(device, l, WIDTH, 1, layout=self.layout, name=name, ports=False, body="none")
+        return primitives.draw(device, l, width, fingers, layout=self.layout, name=name, ports=False, body="none")
 
     def place(self, name, cell, x, row_y, row, turned):
         """Place a primitive with its diffusion's left edge at x in the row whose diffusion starts at row_y.

@@ -1,0 +1,117 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CELL = "cim_bitcell"
+INNER = "rn"
+FREQUENCY_HZ = 100e6
+
+# The copy makes RN a port so that the deck can drive it. The cell itself stays as signoff gives it.
+DECK = """load of the bitcell's read word line and of its read stack node
+.include "{header}"
+.include "{netlist}"
+.include "{copy}"
+
+vsupply vdd 0 {{vdd}}
+
+* rwl at vdd, q = 1 and rbl = vdd, as in a read
+vword rwl 0 {{vdd}} ac 1
+xword vdd vdd vdd 0 rwl vdd 0 {cell}
+.nodeset v(xword.q)={{vdd}} v(xword.qb)=0
+
+* rwl = 0, q = 1 and rbl = vdd, rn left to settle
+xfree vdd vdd vdd 0 0 vdd 0 {cell}
+.nodeset v(xfree.q)={{vdd}} v(xfree.qb)=0
+
+* the same, rn held at the level that xfree settles to
+vnode rn 0 0 ac 1
+xnode vdd vdd vdd 0 0 vdd 0 rn {cell}_{inner}
+.nodeset v(xnode.q)={{vdd}} v(xnode.qb)=0
+
+.control
+op
+let level = v(xfree.{inner})
+let rn_level_mv = level*1e3
+print rn_level_mv
+alter vnode dc = $&level
+ac lin 1 {frequency} {frequency}
+let c_rwl_ff = -imag(i(vword))/(2*pi*{frequency})*1e15
+let c_rn_ff = -imag(i(vnode))/(2*pi*{frequency})*1e15
+print c_rwl_ff c_rn_ff
+.endc
+.end
+"""
+
+FIGURES = ("c_rwl_ff", "c_rn_ff", "rn_level_mv")
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small|no such vector")
+
+
+def with_inner_port(text, cell, inner):
+    """The cell's .subckt renamed CELL_INNER, with INNER added to its ports."""
+    lines = text.replace("\r", "").split("\n")
+    header = re.compile(rf"(?i)^\.subckt\s+{re.escape(cell)}(\s|$)")
+    starts = [index for index, line in enumerate(lines) if header.match(line)]
+    if len(starts) != 1:
+        raise ValueError(f"the netlist defines .subckt {cell} {len(starts)} times")
+    start = starts[0]
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    words = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:end]]).split()
+    ports = [word for word in words[2:] if "=" not in word]
+    settings = [word for word in words[2:] if "=" in word]
+    if inner in (port.lower() for port in ports):
+        raise ValueError(f"{inner} is already a port of {cell}")
+
+    body = []
+    for line in lines[end:]:
+        if re.match(r"(?i)^\.ends\b", line):
+            break
+        body.append(line)
+    else:
+        raise ValueError(f".subckt {cell} has no .ends")
+    nodes = {word.lower() for line in body if line[:1].isalpha() for word in line.split()[1:] if "=" not in word}
+    if inner not in nodes:
+        raise ValueError(f"{cell} has no net {inner}")
+
+    head = " ".join([".subckt", f"{cell}_{inner}", *ports, inner, *settings])
+    return "\n".join([head, *body, f".ends {cell}_{inner}"]) + "\n"
+
+
+def number(log, name):
+    """The value that ngspice printed for NAME, or None where it printed none or no finite number."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    copy = folder / f"{CELL}_{INNER}.spice"
+    copy.write_text(with_inner_port(netlist.read_text(), CELL, INNER))
+
+    deck = folder / "load.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, copy=copy, cell=CELL,
+                                inner=INNER, frequency=f"{FREQUENCY_HZ:g}"))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "load.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        sys.exit(f"ngspice failed on {deck}; see {folder / 'load.log'}")
+
+    values = {name: number(log, name) for name in FIGURES}
+    if missing := [name for name, value in values.items() if value is None]:
+        sys.exit(f"ngspice printed no number for {', '.join(missing)}; see {folder / 'load.log'}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -2,7 +2,7 @@
 
 LIENS sizes MOS devices on SKY130 from their extracted layout. It draws multi-finger primitives with klayout.db, extracts them with Magic and, in the finger study, simulates the extracted two-port in ngspice to derive gm, Cgg, Cp, Rg, fT and fmax against unit finger width. The method follows "Analysis of fT and fmax Dependence on Unit Gate Finger Width for RF Performance Optimization of MOSFETs", section II. The tool is to be proven on a 16-row compute-in-memory column of 8T cells at 1.2 V.
 
-This stage holds the primitives, their extraction, the test structures, the finger study with its method, its independent H21 check and its sign-off benches, and the sizing command `liens size`. The column follows.
+This stage holds the primitives, their extraction, the test structures, the finger study with its method, its independent H21 check and its sign-off benches, the sizing command `liens size`, and the first cells of the column: the 8T bitcell, the reference cell and the row driver, with a 16-row tile of bitcells and drivers. The comparator, the timing, the write driver and the column itself follow.
 
 ## Commands
 
@@ -11,15 +11,17 @@ Each command sets up a fresh machine of the project's kind first: Debian package
 | command | what it does |
 |---|---|
 | `make study` | runs the finger study on its embedded default (nlvt, plvt and nnvt, 11 unit widths each, 16 fingers, tt): draws and extracts every point, simulates them, applies the method, writes the tables under `build/study/` and rewrites `doc/finger_study.rst` with its figures in `doc/finger_study/` |
-| `make check` | the test command: runs pytest, builds the GDS of the test structures, prints `signoff/pending`, then runs `signoff lock` and `signoff run signoff/liens_devices.toml` |
+| `make check` | the test command: writes the xschem netlists of the column's cells, builds the GDS of the test structures and of the column's cells, runs pytest, prints `signoff/pending`, then runs `signoff lock`, `signoff run signoff/liens_devices.toml` and `signoff run signoff/cim_column.toml` |
 
 `.ci/run` calls `make check`. Its output comes in this order.
 
-1. The pytest summary.
-2. The GDS files that `layout/liens_sweep.py` wrote.
-3. The pending list, headed `signoff/pending:`.
-4. `signoff lock`, which compares the limits files and the pending list under `signoff/` with the locked copies of the specification. A limits file that differs, or a pending row that the lock does not allow, fails here.
-5. `signoff run`, whose last line is the verdict and the last line of `make check`.
+1. The netlists that `xschem/netlist` wrote.
+2. The GDS files that `layout/liens_sweep.py` and `layout/cim_cells.py` wrote, which some tests simulate after extraction.
+3. The pytest summary.
+4. The pending list, headed `signoff/pending:`.
+5. `signoff lock`, which compares the limits files and the pending list under `signoff/` with the locked copies of the specification. A limits file that differs, or a pending row that the lock does not allow, fails here.
+6. `signoff run signoff/liens_devices.toml`, ending in its verdict.
+7. `signoff run signoff/cim_column.toml`, whose verdict is the last line of `make check`. It is `SIGNOFF OPEN` while rows of the column stand in `signoff/pending`.
 
 On a clean clone with an empty HOME, `.ci/run` took 295 s of wall time on two cores (`taskset -c 0,1`), set-up of the virtual environment included: 241 s of pytest, and 24 s for the nine sign-off benches and the drop_cp fault. `make study` took 31 s on eight cores.
 
@@ -77,9 +79,26 @@ The fault `drop_cp` (`tests/faults/drop_cp.patch`) is a deliberate test bug that
 
 `python -m liens size DEVICE --l L --width W --bias VGS,VDS [--objective ft|fmax|cin|gm_per_cin]` draws, extracts and simulates every legal fingering of a device at its own L and bias, prints a row for each with the pick marked, and keeps the result in `build/size`. `sizing/README.rst` describes the candidates, the figures, the objectives and the cache, with a worked example at the read stack's lower device and one at the comparator's input pair. A request outside what can be characterised is refused with exit status 2 and writes nothing: an unknown device, objective or kit, an L outside the model's bins, a width that no finger count reaches, a bias of the wrong sign for the device or over the rating in its model's name.
 
+## The column's cells
+
+`doc/cells.rst` describes the cells of the column that exist so far, with their figures after extraction.
+
+| cell | schematic | layout | function |
+|---|---|---|---|
+| cim_bitcell | `xschem/cim_bitcell.sch` | `layout/cim_cells.py` | 6T latch written through WBL and WBLB, and a read stack on RBL whose upper device is gated by Q and lower device by RWL |
+| cim_refcell | `xschem/cim_refcell.sch` | `layout/cim_cells.py` | the bitcell's read stack with its upper gate on VDD |
+| cim_rowdrv | `xschem/cim_rowdrv.sch` | `layout/cim_cells.py` | RWL = X AND EVAL, for rows, reference cells and replica stacks |
+| cim_tile16 | `xschem/cim_tile16.sch`, typed by `xschem/cim_tile16.py` | `layout/cim_cells.py` | sixteen rows of a row driver and a bitcell |
+
+`make schematics` runs `xschem/netlist build/xschem`, which netlists each schematic with xschem in batch and the kit's xschemrc and checks each subcircuit's ports. `make gds` writes the cells' GDS into `build/gds` beside the test structures, and `python layout/cim_cells.py --out FOLDER [CELL ...]` writes some of them. Every device is a ringless primitive of one 0.42 um finger. The cells share one vertical plan of rails, rows and channel tracks, so that a row driver abuts a bitcell or a reference cell, and flipped rows share their rails.
+
+`signoff/cim_column.toml` lists the four cells. drc, lvs and pex pass for all of them, and the spec rows of the column stay in `signoff/pending` until the comparator, the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures.
+
+`sizing/cim_column.toml` records every device of the three cells, with its `liens size` pick and predicted figures or the rule that fixes it. `make sizing` rewrites it with `sizing/cim_column.py`. `tests/test_cellsizes.py` holds the xschem netlists and the generator's devices to it.
+
 ## Tools
 
-The machine carries Magic, ngspice, KLayout and the sky130A kit under `$PDK_ROOT`. Each tool is required where it is used: extraction fails with a clear message when `magic` is not on PATH or the kit's magicrc is not under `$PDK_ROOT`, and `make signoff` when `signoff` is not on PATH. `tools/setup` needs none of them.
+The machine carries Magic, ngspice, KLayout, xschem and the sky130A kit under `$PDK_ROOT`. Each tool is required where it is used: extraction fails with a clear message when `magic` is not on PATH or the kit's magicrc is not under `$PDK_ROOT`, and `make signoff` when `signoff` is not on PATH. `tools/setup` needs none of them.
 
 The project also needs the sign-off command `signoff`, which judges DRC, LVS, extraction and the specification rows. Its verdict is its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. Every Python package that the project imports (numpy, scipy, klayout, spicelib, matplotlib, pytest) is installed from PyPI under its own name.
 
@@ -94,11 +113,15 @@ The project also needs the sign-off command `signoff`, which judges DRC, LVS, ex
 | `liens/structures.py`, `liens/study.py` | the test structures, and the study's parameter table and runs |
 | `liens/report.py` | writes `doc/finger_study.rst` and its figures from the study's tables |
 | `liens/sizing.py` | `liens size`: every fingering of a device characterised from extracted primitives, and the pick |
-| `sizing/` | how the sizing picks are made, with worked examples |
+| `sizing/` | how the sizing picks are made, with worked examples, and the column's sizing with its writer |
 | `layout/liens_sweep.py` | writes the GDS of the test structures into `build/gds` |
+| `layout/cim_cells.py` | writes the GDS of the column's cells into `build/gds` |
+| `xschem/` | schematics and symbols of the column's cells, and `netlist`, which writes their netlists |
+| `liens/cellsizes.py` | reads `sizing/cim_column.toml` and compares a cell's devices with it |
+| `benches/cells/` | characterisation benches of the column's cells, and `run` |
 | `structures/` | schematic netlists of the test structures, written by `structures/liens_sweep.py` (`make netlists`) |
 | `signoff/` | sign-off configuration, copies of the locked limits files, and `pending` |
-| `doc/` | the design review table, and the finger study with its figures, written by `make study` |
+| `doc/` | the design review table, the finger study with its figures, written by `make study`, and the column's cells |
 | `benches/review/` | schematic-level decks that test the cases of the second design review, run by `run.sh DECK CORNER` into `build/review` |
 | `tests/` | pytest suites; `tests/faults/` holds the planted fault of the sign-off configuration |
 
