@@ -50,7 +50,7 @@ Findings
    * - R8
      - The comparator offset budget left out the latch.
      - high
-     - open
+     - covered
    * - R9
      - The energy came to over 1 pJ as budgeted.
      - high
@@ -228,7 +228,14 @@ R8. Comparator offset budget left out the latch
    1.0 V and 0.8 V.
 :Covered by: The rows offset_sigma, offset_sigma_hi and offset_sigma_lo, 40
    samples each.
-:State: Open. It comes with the comparator and column benches.
+:State: Covered. The latch devices were sized by simulation with
+   ``benches/comparator/latch_share.spice``, and regular-Vt latch devices
+   met the rows without a preamplifier once the output reset devices were
+   widened to 24 um, which lifts OP and ON as CLK rises
+   (``doc/comparator.rst``). On the extracted cell the offset sigma over 40
+   samples at tt is 3.62, 2.48 and 1.92 mV at 1.18, 1.0 and 0.8 V, with
+   mean offsets of 3.13, 2.48 and 1.83 mV
+   (``signoff sim signoff/cim_column.toml offset --corner tt``).
 
 R9. Energy over 1 pJ as budgeted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -249,7 +256,9 @@ R9. Energy over 1 pJ as budgeted
    7.5 fF that one operation charges on RWL0 and XEB, 10.8 fJ, and a hand
    figure doubled or halved fails the same comparison. The driver takes
    more than the architecture's estimate, as ``doc/cells.rst`` says. The
-   energy row needs the column bench.
+   extracted comparator takes 411 fJ a decision at tt against the 0.10 pJ of
+   the budget (``doc/comparator.rst``), which puts the column's estimate
+   past 1 pJ. The energy row needs the column bench.
 
 R10. Evaluation budget used the wrong corner extremes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,8 +297,10 @@ R11. LIENS could not size the column's devices
    reference cell and the row driver, with a ``liens size`` pick and its
    predicted figures for the read stack and the driver's output devices
    and a stated rule for the rest, and ``tests/test_cellsizes.py`` holds
-   the schematics and the generator to it. The sizing report against the
-   extracted column comes with the column.
+   the schematics and the generator to it. The comparator's input pair is
+   the best of ``liens size``'s fingerings that can be drawn as a common
+   centroid, 4 x 4 um, 2.8 % under its pick in gm per input capacitance.
+   The sizing report against the extracted column comes with the column.
 
 R12. CI time over 60 minutes on 2 cores
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -435,7 +446,7 @@ case gives a rule that the column must follow.
    * - S3
      - Decisions are never checked with mismatch, and the permitted errors
        use up the half step.
-     - not built yet; on the pending list
+     - budgeted, under 3 sigma; on the pending list
 
 S1. Rows storing 0 draw charge from RBL
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -509,4 +520,12 @@ S3. Decisions never checked with mismatch
    more than the 3 % estimated. Sixteen stacks then spread a 0.5 V swing by
    about 5 mV sigma, and fifteen reference stacks add as much on RBLR. The
    case holds for the plan.
-:State: Not built yet, and on the pending list.
+:State: The budget is in ``doc/comparator.rst``. With the extracted
+   comparator's sigma and the stacks' schematic-level sigma, the half step
+   is 2.2, 1.8 and 1.0 sigma at tt, ss_hot and ss_cold, and 1.9, 1.5 and
+   0.8 sigma once the comparator's mean offset is taken off it, all under
+   the 3 sigma goal. The stacks set the margin, and a stack of 0.84/2 over
+   0.84/0.15 would bring it to about 3.3 sigma or more at the three corners
+   at a cost in area and RWL energy that the document gives. The column's
+   own mismatch run is not built yet, and the case stays on the pending
+   list with the decisions row.

@@ -8,7 +8,7 @@ import klayout.db as kdb
 from liens import primitives
 from liens import tech as techfile
 
-CELLS = ("cim_bitcell", "cim_refcell", "cim_rowdrv", "cim_tile16")
+CELLS = ("cim_bitcell", "cim_refcell", "cim_rowdrv", "cim_tile16", "cim_comparator")
 ROWS = 16
 WIDTH = 0.42
 
@@ -76,6 +76,7 @@ class Builder:
         """Place a primitive with its diffusion's left edge at x in the row whose diffusion starts at row_y.
 
         The n row is mirrored so that its gate straps face the p row above it.
+        Any other row keeps the primitive's own orientation, gate strap below.
         """
         record = primitives.described(cell)
         width = record.diffusion.width()
@@ -136,14 +137,14 @@ class Frame:
     gate_width: int
 
 
-def frame(tech):
-    """Rows, tracks and rails, from the shapes of the minimum primitives and the rules."""
+def frame(tech, n_width=WIDTH, p_width=WIDTH):
+    """Rows, tracks and rails, from the shapes of one-finger primitives of the rows' widths and the rules."""
     r = tech.rule
     layout = kdb.Layout()
     layout.dbu = tech.dbu
     shapes = {}
-    for device in ("nsvt", "psvt"):
-        cell = primitives.draw(device, 0.15, WIDTH, 1, layout=layout, ports=False, body="none")
+    for device, width in (("nsvt", n_width), ("psvt", p_width)):
+        cell = primitives.draw(device, 0.15, width, 1, layout=layout, ports=False, body="none")
         record = primitives.described(cell)
         li = [s.box for s in cell.shapes(layout.layer(*tech.layers["li"])).each() if s.box.top < 0]
         pad = [s.box for s in cell.shapes(layout.layer(*tech.layers["met2"])).each()][0]
@@ -184,7 +185,7 @@ def frame(tech):
 class Cell:
     """One cell of the column under construction: its builder, frame and placed devices."""
 
-    def __init__(self, name, layout=None, kit="sky130"):
+    def __init__(self, name, layout=None, kit="sky130", n_width=WIDTH, p_width=WIDTH):
         self.tech = techfile.load(kit)
         if layout is None:
             layout = kdb.Layout()
@@ -193,7 +194,8 @@ class Cell:
         self.top = layout.create_cell(name)
         self.name = name
         self.build = Builder(layout, self.top, self.tech)
-        self.frame = frame(self.tech)
+        self.frame = frame(self.tech, n_width, p_width)
+        self.widths = {"n": n_width, "p": p_width}
         self.r = self.tech.rule
         self.join = max(self.r("licon.1") + self.r("licon.2"), self.r("ct.1") + self.r("ct.2"))
         self.gap = self.r("difftap.3")
@@ -206,7 +208,7 @@ class Cell:
         unique = None
         if tap is not None:
             unique = f"{self.name}_{name.lower()}"
-        cell = self.build.primitive(device, l, unique)
+        cell = self.build.primitive(device, l, unique, width=self.widths[row])
         tap_metal = None
         if tap is not None:
             # the primitive's own left is the cell's right when it is turned
@@ -509,6 +511,429 @@ def rowdrv(layout=None, ports=True):
     return cell
 
 
+
+@dataclass
+class Pair:
+    """Where the input pair put its buses and straps, in the coordinates of the cell that holds it."""
+
+    fingers: dict
+    inp: kdb.Box
+    inn: kdb.Box
+    xp: kdb.Box
+    xn: kdb.Box
+    tail: kdb.Box
+    vss: kdb.Box
+    taps: list
+    left: int
+    right: int
+
+
+def pair_block(build, device, l, width, pattern, names=("MIP", "MIN")):
+    """An interdigitated input pair of one-finger primitives on one diffusion, with a dummy finger at each end.
+
+    pattern holds "A" (the first of names) and "B" for each finger from the
+    left. Neighbouring fingers share a stripe, which alternates between the
+    common source TAIL, at both ends, and a drain, so the pattern must pair the
+    fingers around each shared drain, as in AABBBBAA. The gates leave downwards to INN on metal1 and INP on
+    metal2, and the drains upwards to XN and XP, both on metal2. The
+    dummies lie on their own diffusion with every terminal on VSS, which LVS
+    drops, and a ptap beyond each dummy ties the body.
+    """
+    r = build.r
+    tech = build.tech
+    stripe = r("licon.1") + 2 * r("licon.11")
+    gap = r("difftap.3")
+    half = r("via.1a") // 2 + r("m2.4")
+    if len(pattern) % 2 or set(pattern) != {"A", "B"}:
+        raise LayoutError(f"pattern {pattern!r} must hold an even number of fingers of A and B")
+    for index in range(0, len(pattern), 2):
+        if pattern[index] != pattern[index + 1]:
+            raise LayoutError(f"fingers {index} and {index + 1} share a drain but belong to {pattern[index]} and {pattern[index + 1]}")
+
+    # dummies and fingers from the left, source stripe first
+    placed = []
+    dummy = build.primitive(device, l, f"{build.top.name}_dummy_left", width)
+    taps = [primitives.draw_tap(dummy, "left", ports=False)]
+    left_dummy = build.place("DUMMY_LEFT", dummy, 0, 0, "p", False)
+    taps[0] = left_dummy.box(taps[0])
+    x = left_dummy.diffusion.right + gap
+    for index, side in enumerate(pattern):
+        cell = build.primitive(device, l, None, width)
+        # even fingers have the drain on the right, odd ones on the left
+        finger = build.place(f"{side}{index}", cell, x, 0, "p", index % 2 == 1)
+        finger.side = side
+        placed.append(finger)
+        x = finger.diffusion.right - stripe
+    x += stripe + gap
+    dummy = build.primitive(device, l, f"{build.top.name}_dummy_right", width)
+    tap = primitives.draw_tap(dummy, "right", ports=False)
+    right_dummy = build.place("DUMMY_RIGHT", dummy, x, 0, "p", False)
+    taps.append(right_dummy.box(tap))
+
+    # gate buses below, INN on metal1 and INP on metal2 under it
+    gate_bottom = min(finger.gate.bottom for finger in placed)
+    track = r("via.1a") + 2 * r("via.4a")
+    inn_y = (gate_bottom - r("m1.2") - track, gate_bottom - r("m1.2"))
+    inp_y = (inn_y[0] - r("m2.2") - track, inn_y[0] - r("m2.2"))
+    vss_y = (inp_y[0] - r("m1.2") - tech.margin("strap_width"), inp_y[0] - r("m1.2"))
+    a_fingers = [f for f in placed if f.side == "A"]
+    b_fingers = [f for f in placed if f.side == "B"]
+    inn = build.shape("met1", kdb.Box(min(f.gate.left for f in b_fingers), inn_y[0],
+                                      max(f.gate.right for f in b_fingers), inn_y[1]))
+    for finger in b_fingers:
+        build.shape("met1", kdb.Box(finger.gate.left, inn_y[1], finger.gate.right, finger.gate.bottom))
+    for finger in a_fingers:
+        centre = finger.gate.center()
+        build.via1(centre.x, centre.y, along="y")
+        build.shape("met2", kdb.Box(centre.x - half, inp_y[0], centre.x + half, centre.y))
+    inp = build.shape("met2", kdb.Box(min(f.gate_x() for f in a_fingers) - half, inp_y[0],
+                                      max(f.gate_x() for f in a_fingers) + half, inp_y[1]))
+
+    # the common source strap
+    source_boxes = [f.box(f.record.stripes[0]) for f in placed]
+    source_top = max(b.top for b in source_boxes)
+    strap_height = tech.margin("strap_width")
+    tail = build.shape("met1", kdb.Box(placed[0].diffusion.left, source_top - strap_height,
+                                       placed[-1].diffusion.right, source_top))
+
+    # Both drain buses are metal2 and nearly as long as each other, XN between the
+    # risers of the outer drains and XP above it over their full span, so that
+    # XP and XN carry about the same wiring capacitance.
+    xn_y = (tail.top + r("m1.2"), tail.top + r("m1.2") + track)
+    xp_y = (xn_y[1] + r("m2.2"), xn_y[1] + r("m2.2") + track)
+    drains = {}
+    for finger in placed:
+        drain = finger.box(finger.record.stripes[1])
+        drains.setdefault(drain.center().x, finger.side)
+    pad_top = max(f.box(f.record.stripes[1]).top for f in placed)
+    pad_bottom = pad_top - r("via.1a") - 2 * r("m2.5")
+    xp_x, xn_x = [], []
+    for x, side in sorted(drains.items()):
+        top = xp_y[1] if side == "A" else xn_y[1]
+        build.shape("met2", kdb.Box(x - half, pad_bottom, x + half, top))
+        (xp_x if side == "A" else xn_x).append(x)
+    inner = [x for x in xp_x if min(xn_x) < x < max(xn_x)]
+    if inner or len(xp_x) < 2:
+        raise LayoutError("the pattern must put A's drains outside B's, as at both ends of ABBA")
+    xn = build.shape("met2", kdb.Box(min(xp_x) + half + r("m2.2"), xn_y[0], max(xp_x) - half - r("m2.2"), xn_y[1]))
+    xp = build.shape("met2", kdb.Box(min(xp_x) - half, xp_y[0], max(xp_x) + half, xp_y[1]))
+
+    # one implant over fingers and dummies
+    implants = [f.implant() for f in (left_dummy, right_dummy)]
+    build.shape("nsdm", kdb.Box(implants[0].right, implants[0].bottom, implants[1].left, implants[0].top))
+
+    # dummies and taps to VSS
+    vss = build.shape("met1", kdb.Box(left_dummy.diffusion.left, vss_y[0], right_dummy.diffusion.right, vss_y[1]))
+    for dummy in (left_dummy, right_dummy):
+        for shape in (dummy.gate, dummy.box(dummy.record.stripes[0]), dummy.box(dummy.record.stripes[1])):
+            build.shape("met1", kdb.Box(shape.left, vss_y[0], shape.right, shape.top))
+    for tap in taps:
+        build.shape("met1", kdb.Box(tap.left, vss_y[0], tap.right, tap.top))
+    return Pair(
+        fingers={f.name: f for f in placed}, inp=inp, inn=inn, xp=xp, xn=xn, tail=tail, vss=vss, taps=taps,
+        left=taps[0].left - r("licon.7"), right=taps[1].right + r("licon.7"),
+    )
+
+
+
+@dataclass
+class RowDevice:
+    """One device of a routed row: its primitive, its terminals' nets and, for the first of a group, a body tap."""
+
+    name: str
+    device: str
+    l: float
+    width: float
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    tap: str = None
+    turned: bool = False
+
+
+class RoutedRow:
+    """Devices in one row, wired through a channel of metal2 tracks above and another below.
+
+    Each terminal leaves on a metal1 stub, gates downwards and sources and
+    drains upwards, and each net has one metal2 track in each channel that it
+    uses, with a via1 where a stub meets it. A drain leaves its metal2 strap on
+    a metal2 riser over the source strap, then continues on metal1, so that
+    the stubs of one channel are all metal1 and the tracks all metal2. A net in
+    both channels crosses the row on a metal1 feed in a gap of its own.
+    """
+
+    def __init__(self, build, items, y=0):
+        self.build = build
+        self.r = build.r
+        self.tech = build.tech
+        r = self.r
+        self.half = r("via.1a") // 2 + r("m2.4")
+        self.track = r("via.1a") + 2 * r("m2.4")
+        self.pitch = self.track + r("m2.2")
+        self.placed = {}
+        self.stubs = {"above": [], "below": []}
+        self.feeds = []
+        self.gaps = []
+        self.taps = []
+        x = 0
+        previous = None
+        well_gap = r("difftap.9") + r("difftap.8")
+        for item in items:
+            if isinstance(item, str):
+                # a feed, where a net crosses the row, or a gap kept for a net from below
+                width = 2 * (r("via.1a") // 2 + r("via.5a") + r("m1.2"))
+                if item.startswith("from:"):
+                    self.gaps.append((item[5:], x + width // 2))
+                else:
+                    self.feeds.append((item, x + width // 2))
+                x += width
+                previous = None
+                continue
+            spec = self.tech.devices[item.device]
+            polarity = spec["polarity"]
+            if previous is not None:
+                x += r("difftap.3") if previous == polarity else well_gap + r("difftap.3")
+            unique = f"{build.top.name}_{item.name.lower()}" if item.tap else None
+            cell = build.primitive(item.device, item.l, unique, width=item.width, fingers=item.fingers)
+            # the primitive's own sides swap when it is turned
+            side = {"left": "right", "right": "left"}.get(item.tap) if item.turned else item.tap
+            tap = primitives.draw_tap(cell, side, ports=False) if item.tap else None
+            record = primitives.described(cell)
+            if item.tap == "left":
+                x += record.diffusion.left - record.tap_edges["left"] + r("licon.1") + 2 * r("licon.5c")
+            placed = build.place(item.name, cell, x, y, "p", item.turned)
+            placed.item = item
+            placed.polarity = polarity
+            self.placed[item.name] = placed
+            if tap is not None:
+                self.taps.append((placed.box(tap), "VSS" if polarity == "n" else "VDD"))
+            x = placed.diffusion.right
+            if item.tap == "right":
+                x += record.tap_edges["right"] - record.diffusion.right + r("licon.1") + 2 * r("licon.5c")
+            previous = polarity
+
+    def terminals(self):
+        """Draw each terminal's way into its channel and list the stubs, (x, net, bottom or top end)."""
+        build, r = self.build, self.r
+        source_top = max(p.box(p.record.stripes[0]).top for p in self.placed.values())
+        via_y = source_top + r("m1.2") + r("via.1a") // 2 + r("via.5a")
+        self.above_base = via_y + r("via.1a") // 2 + r("via.5a") + r("m1.2")
+        gate_bottom = min(p.gate.bottom for p in self.placed.values())
+        self.below_base = gate_bottom - r("m1.2")
+        for placed in self.placed.values():
+            item = placed.item
+            stripes = [placed.box(s) for s in placed.record.stripes]
+            sources, drains = stripes[0::2], stripes[1::2]
+            source = sources[0]
+            self.stubs["above"].append((source.center().x, item.source, source.top))
+            drain = drains[len(drains) // 2]
+            x = drain.center().x
+            build.shape("met2", kdb.Box(x - self.half, drain.top - 2 * self.half, x + self.half, via_y))
+            build.via1(x, via_y, along="y")
+            self.stubs["above"].append((x, item.drain, via_y))
+            self.stubs["below"].append((placed.gate_x(), item.gate, placed.gate.bottom))
+        for metal, net in self.taps:
+            self.stubs["above"].append((metal.center().x, net, metal.top))
+
+    def route(self, extra=None, order=None):
+        """Assign tracks and draw stubs, tracks, vias and feeds.
+
+        extra adds stubs from outside the row. order gives, for a channel, nets
+        that take its first tracks in that order, counted from the row, so that
+        the nets of a differential pair can have the same neighbours.
+        """
+        build, r = self.build, self.r
+        for side, stubs in (extra or {}).items():
+            self.stubs[side] += stubs
+        tracks = {}
+        for side in ("above", "below"):
+            spans = {}
+            for x, net, _ in self.stubs[side]:
+                spans.setdefault(net, []).append(x)
+            for net, x in self.feeds:
+                spans.setdefault(net, []).append(x)
+            fixed = [net for net in (order or {}).get(side, ()) if net in spans]
+            rest = sorted((net for net in spans if net not in fixed), key=lambda net: min(spans[net]))
+
+            # the lowest track whose nets all keep metal2 spacing from this one
+            used = []
+            for net in fixed + rest:
+                left = min(spans[net]) - self.half - r("via.5a")
+                right = max(spans[net]) + self.half + r("via.5a")
+                if net in fixed:
+                    index = fixed.index(net)
+                    while len(used) <= index:
+                        used.append([])
+                else:
+                    index = next((k for k, spans_on in enumerate(used)
+                                  if all(right + r("m2.2") <= a or b + r("m2.2") <= left for a, b in spans_on)),
+                                 len(used))
+                    if index == len(used):
+                        used.append([])
+                used[index].append((left, right))
+                if side == "above":
+                    bottom = self.above_base + index * self.pitch
+                else:
+                    bottom = self.below_base - self.track - index * self.pitch
+                tracks[side, net] = build.shape("met2", kdb.Box(left, bottom, right, bottom + self.track))
+        for side in ("above", "below"):
+            on_track = {}
+            for x, net, end in self.stubs[side]:
+                track = tracks[side, net]
+                y = track.center().y
+                low, high = (end, y) if side == "above" else (y, end)
+                build.shape("met1", kdb.Box(x - self.half, low, x + self.half, high))
+                build.via1(x, y)
+                on_track.setdefault(net, []).append(x)
+            for net, x in self.feeds:
+                on_track.setdefault(net, []).append(x)
+            # vias of one net too close for metal1 spacing are joined
+            reach = r("via.1a") // 2 + r("via.5a")
+            for net, xs in on_track.items():
+                xs = sorted(xs)
+                y = tracks[side, net].center().y
+                for first, second in zip(xs, xs[1:]):
+                    if second - first < 2 * reach + r("m1.2"):
+                        build.shape("met1", kdb.Box(first, y - self.half, second, y + self.half))
+        for net, x in self.feeds:
+            low, high = tracks["below", net].center().y, tracks["above", net].center().y
+            build.shape("met1", kdb.Box(x - self.half, low, x + self.half, high))
+            build.via1(x, low)
+            build.via1(x, high)
+        self.tracks = tracks
+        return tracks
+
+
+
+# the comparator's devices: model key, L, width of one finger, fingers, drain, gate, source
+COMPARATOR = {
+    "MT": ("nsvt", 0.15, 4.0, 2, "TAIL", "CLK", "VSS"),
+    "MNP": ("nsvt", 0.15, 4.0, 3, "OP", "ON", "XP"),
+    "MNN": ("nsvt", 0.15, 4.0, 3, "ON", "OP", "XN"),
+    "MPP": ("psvt", 0.15, 2.0, 1, "OP", "ON", "VDD"),
+    "MPN": ("psvt", 0.15, 2.0, 1, "ON", "OP", "VDD"),
+    "MRP": ("psvt", 0.15, 4.0, 6, "OP", "CLK", "VDD"),
+    "MRN": ("psvt", 0.15, 4.0, 6, "ON", "CLK", "VDD"),
+    "MRXP": ("psvt", 0.15, 4.0, 2, "XP", "CLK", "VDD"),
+    "MRXN": ("psvt", 0.15, 4.0, 2, "XN", "CLK", "VDD"),
+    "MSA1": ("psvt", 0.15, 0.84, 1, "DOUT", "ON", "VDD"),
+    "MSA2": ("psvt", 0.15, 0.84, 1, "DOUT", "DOUTB", "VDD"),
+    "MSA3": ("nsvt", 0.15, 0.84, 1, "DOUT", "DOUTB", "SA"),
+    "MSA4": ("nsvt", 0.15, 0.84, 1, "SA", "ON", "VSS"),
+    "MSB1": ("psvt", 0.15, 0.84, 1, "DOUTB", "OP", "VDD"),
+    "MSB2": ("psvt", 0.15, 0.84, 1, "DOUTB", "DOUT", "VDD"),
+    "MSB3": ("nsvt", 0.15, 0.84, 1, "DOUTB", "DOUT", "SB"),
+    "MSB4": ("nsvt", 0.15, 0.84, 1, "SB", "OP", "VSS"),
+}
+COMPARATOR_PAIR = ("nlvt", 1.0, 4.0, "AABBBBAA")
+# left to right; a name is a device, turned when it carries "turned", "from:NET" a gap where a bus of the pair
+# rises through the row, and any other word a net that crosses the row there. The right half mirrors the left.
+COMPARATOR_ROW = (
+    ("MRXP", "left"), "MRP", "MPP", "MSB1", "MSB2", "OP", "DOUTB", "from:VSS",
+    ("MSB3", "left"), "MSB4", "MNP", "from:TAIL", "from:XP", "MT", "from:XN", "from:TAIL",
+    ("MNN", None, "turned"), ("MSA4", None, "turned"), ("MSA3", "right", "turned"),
+    "from:VSS", "DOUT", "ON", ("MSA2", None, "turned"), ("MSA1", None, "turned"), ("MPN", None, "turned"),
+    ("MRN", None, "turned"), ("MRXN", "right", "turned"),
+)
+
+
+def comparator(layout=None, ports=True, sizes=COMPARATOR, pair=COMPARATOR_PAIR, order=COMPARATOR_ROW):
+    """The StrongARM latch, its NAND set-reset latch and the input pair under them.
+
+    The latch's devices lie in one routed row, mirrored about the tail device
+    in its middle, n devices in the middle and the p devices of each side in a
+    well of their own. The input pair lies under the row's lower channel, its
+    middle drain under the tail, and its buses rise through gaps in the row to
+    the upper channel.
+    """
+    tech = techfile.load()
+    if layout is None:
+        layout = kdb.Layout()
+        layout.dbu = tech.dbu
+    top = layout.create_cell("cim_comparator")
+    build = Builder(layout, top, tech)
+    r = tech.rule
+
+    # the row
+    items = []
+    for entry in order:
+        if isinstance(entry, str) and entry not in sizes:
+            items.append(entry)
+            continue
+        name, tap, *turned = (entry, None) if isinstance(entry, str) else entry
+        device, l, width, fingers, drain, gate, source = sizes[name]
+        items.append(RowDevice(name, device, l, width, fingers, drain, gate, source, tap, bool(turned)))
+    row = RoutedRow(build, items)
+    row.terminals()
+
+    # the input pair under the row, its middle drain under the tail
+    pair_cell = layout.create_cell("cim_comparator_pair")
+    pair_build = Builder(layout, pair_cell, tech)
+    device, l, width, pattern = pair
+    found = pair_block(pair_build, device, l, width, pattern)
+    below_nets = {net for _, net, _ in row.stubs["below"]} | {net for net, _ in row.feeds}
+    channel_bottom = row.below_base - len(below_nets) * row.pitch
+    middle = row.placed["MT"].diffusion.center().x
+    shift = kdb.Trans(middle - found.xn.center().x, channel_bottom - r("m2.2") - found.xp.top)
+    top.insert(kdb.CellInstArray(pair_cell.cell_index(), shift))
+    xp, xn, tail, vss = (shift * box for box in (found.xp, found.xn, found.tail, found.vss))
+    if any(not (xn.left < x < xn.right) for net, x in row.gaps if net != "VSS"):
+        raise LayoutError("the gaps for the pair's buses do not all lie over the pair")
+
+    # the pair's buses up through the gaps; XN runs on metal1 out to its gap
+    extra = []
+    for net, x in row.gaps:
+        if net == "XP":
+            build.via1(x, xp.center().y)
+            extra.append((x, net, xp.center().y))
+        elif net == "XN":
+            build.via1(x, xn.center().y)
+            extra.append((x, net, xn.center().y))
+        elif net == "TAIL":
+            extra.append((x, net, tail.bottom))
+        else:
+            build.shape("met1", kdb.Box(min(x - row.half, vss.left), vss.bottom, max(x + row.half, vss.right), vss.top))
+            extra.append((x, net, vss.bottom))
+    # OP and ON sit either side of CLK, whose edge lifts them both, and each has
+    # a set-reset output as its other neighbour
+    tracks = row.route({"above": extra}, {"below": ("DOUTB", "OP", "CLK", "ON", "DOUT")})
+    row.pair = found
+
+    # implants and wells, one of each over every run of devices of one polarity
+    runs = []
+    for name in (entry if isinstance(entry, str) else entry[0] for entry in order):
+        if name not in row.placed:
+            continue
+        placed = row.placed[name]
+        if runs and runs[-1][0] == placed.polarity:
+            runs[-1][1].append(placed)
+        else:
+            runs.append((placed.polarity, [placed]))
+    for polarity, run in runs:
+        implant = kdb.Box()
+        for placed in run:
+            implant += placed.implant()
+        build.shape("nsdm" if polarity == "n" else "psdm", implant)
+        if polarity == "p":
+            well = kdb.Box()
+            for placed in run:
+                well += placed.box(placed.record.well)
+            for metal, net in row.taps:
+                if net == "VDD" and well.left - tech.nm(1) < metal.center().x < well.right + tech.nm(1):
+                    well += metal.enlarged(r("difftap.10") + r("licon.7"), r("difftap.10") + r("licon.7"))
+            build.shape("nwell", well)
+
+    if ports:
+        build.label("INP", shift * found.inp, "met2")
+        build.label("INN", shift * found.inn)
+        build.label("CLK", tracks["below", "CLK"], "met2")
+        build.label("DOUT", tracks["above", "DOUT"], "met2")
+        build.label("VDD", tracks["above", "VDD"], "met2")
+        build.label("VSS", tracks["above", "VSS"], "met2")
+    return layout, top, row
+
+
 def tile(layout=None, ports=True):
     """Sixteen rows of a row driver and a bitcell, every other row flipped so that rows share their rails.
 
@@ -573,6 +998,9 @@ def build(name):
         raise LayoutError(f"unknown cell {name!r}; the column's cells are {', '.join(CELLS)}")
     if name == "cim_tile16":
         return tile()
+    if name == "cim_comparator":
+        layout, top, _ = comparator()
+        return layout, top
     cell = {"cim_bitcell": bitcell, "cim_refcell": refcell, "cim_rowdrv": rowdrv}[name]()
     return cell.layout, cell.top
 
@@ -580,12 +1008,26 @@ def build(name):
 def devices(name):
     """{instance: (model, L um, unit width um, fingers)} of every device that a cell's generator places."""
     if name not in CELLS or name == "cim_tile16":
-        raise LayoutError(f"devices() serves cim_bitcell, cim_refcell and cim_rowdrv, not {name!r}")
-    cell = {"cim_bitcell": bitcell, "cim_refcell": refcell, "cim_rowdrv": rowdrv}[name]()
-    tech = cell.tech
+        raise LayoutError(f"devices() serves cim_bitcell, cim_refcell, cim_rowdrv and cim_comparator, not {name!r}")
+    tech = techfile.load()
     found = {}
-    for instance, placed in cell.build.placed.items():
-        record = placed.record
+    if name == "cim_comparator":
+        _, _, row = comparator()
+        placed = row.placed
+
+        # the pair's fingers, each a primitive of its own, make up MIP and MIN
+        for side, instance in zip("AB", ("MIP", "MIN")):
+            fingers = [f for f in row.pair.fingers.values() if f.side == side]
+            record = fingers[0].record
+            if any((f.record.model, f.record.l, f.record.unit_width) != (record.model, record.l, record.unit_width)
+                   for f in fingers):
+                raise LayoutError(f"the fingers of {instance} differ")
+            found[instance] = (record.model, record.l * tech.dbu, record.unit_width * tech.dbu,
+                               sum(f.record.fingers for f in fingers))
+    else:
+        placed = {"cim_bitcell": bitcell, "cim_refcell": refcell, "cim_rowdrv": rowdrv}[name]().build.placed
+    for instance, item in placed.items():
+        record = item.record
         found[instance] = (record.model, record.l * tech.dbu, record.unit_width * tech.dbu, record.fingers)
     return found
 

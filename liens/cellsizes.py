@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liens import tech as techfile
 
-CELLS = ("cim_bitcell", "cim_refcell", "cim_rowdrv")
+CELLS = ("cim_bitcell", "cim_refcell", "cim_rowdrv", "cim_comparator")
 SIZE_KEYS = ("device", "model", "l_um", "w_um", "fingers")
 REQUEST_KEYS = ("objective", "bias", "candidates")
 PICK_FIGURES = ("gm_ms", "cgg_ff", "cgg_device_ff", "cgg_drawn_ff", "cgd_ff", "cdg_ff", "rg_ohm", "ft_ghz",

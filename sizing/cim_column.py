@@ -24,6 +24,14 @@ PULL_DOWN = ("Latch pull-down at the logic minimum. The cell reads through its o
              "a read current and no read-stability ratio asks for more width.")
 ACCESS = ("Write access at the logic minimum. At equal minimum size the n access device drives about three times "
           "the current of the p pull-up it writes against at tt, and only WWL sees its gate.")
+LATCH = ("Sized by simulation with benches/comparator/latch_share.spice, which finds the input offset that a "
+         "10 mV threshold shift of each device causes at 1.18, 1.0 and 0.8 V common mode (doc/comparator.rst).")
+SET_RESET = ("Set-reset latch at twice the logic minimum width. It only holds DOUT, and its inputs load OP and ON "
+             "alike.")
+PAIR_BIAS = (0.87, 0.58)
+PAIR_NOTE = ("liens size picks 1 x 16 um. The pair is drawn as a common centroid of two-finger units, AABBBBAA, "
+             "with the source at both ends, which needs an even finger count of at least 4. Of those, 4 x 4 um has "
+             "the best gm per input capacitance, 2.8 % under the pick.")
 NAND = ("NAND2 at the logic minimum. It drives only the two gates of the output inverter on XEB, and a wider "
         "device would add load on X and on EVAL, which fans out to every row and reference driver.")
 
@@ -34,6 +42,7 @@ class Fixed:
     l: float
     width: float
     rule: str
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -42,6 +51,9 @@ class Sized:
     l: float
     width: float
     point: str
+    objective: str = OBJECTIVE
+    fingers: int = None
+    note: str = None
 
 
 # the read stack's points come from V(RN); the driver output is taken at mid-swing
@@ -59,6 +71,21 @@ CELLS = {
     "cim_refcell": {
         "MRU": Sized("nsvt", 1.0, 0.42, "upper"),
         "MRL": Sized("nsvt", 0.15, 0.42, "lower"),
+    },
+    "cim_comparator": {
+        "MIP": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE),
+        "MIN": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE),
+        "MT": Fixed("nsvt", 0.15, 4.0, LATCH, 2),
+        "MNP": Fixed("nsvt", 0.15, 4.0, LATCH, 3),
+        "MNN": Fixed("nsvt", 0.15, 4.0, LATCH, 3),
+        "MPP": Fixed("psvt", 0.15, 2.0, LATCH),
+        "MPN": Fixed("psvt", 0.15, 2.0, LATCH),
+        "MRP": Fixed("psvt", 0.15, 4.0, LATCH, 6),
+        "MRN": Fixed("psvt", 0.15, 4.0, LATCH, 6),
+        "MRXP": Fixed("psvt", 0.15, 4.0, LATCH, 2),
+        "MRXN": Fixed("psvt", 0.15, 4.0, LATCH, 2),
+        **{name: Fixed("psvt" if name[-1] in "12" else "nsvt", 0.15, 0.84, SET_RESET)
+           for name in ("MSA1", "MSA2", "MSA3", "MSA4", "MSB1", "MSB2", "MSB3", "MSB4")},
     },
     "cim_rowdrv": {
         "MPX": Fixed("psvt", 0.15, 0.42, NAND),
@@ -92,7 +119,7 @@ def read_stack_point(folder):
 def biases(rn):
     upper = round(VDD - rn, 3)
     return {"upper": (upper, upper), "lower": (VDD, round(rn, 3)),
-            "output n": (VDD / 2, VDD / 2), "output p": (-VDD / 2, -VDD / 2)}
+            "output n": (VDD / 2, VDD / 2), "output p": (-VDD / 2, -VDD / 2), "pair": PAIR_BIAS}
 
 
 def value(item):
@@ -116,13 +143,20 @@ def document(rn, current, picks, tech):
             lines += ["", f"[{cell}.{name}]", f"device = {value(item.device)}", f"model = {value(spec['model'])}",
                       f"l_um = {value(item.l)}"]
             if isinstance(item, Fixed):
-                lines += [f"w_um = {value(item.width)}", "fingers = 1", f"rule = {value(item.rule)}"]
+                lines += [f"w_um = {value(item.width)}", f"fingers = {item.fingers}", f"rule = {value(item.rule)}"]
                 continue
             request, rows, chosen = picks[cell, name]
             row = rows[chosen]
+            if item.fingers is not None:
+                matching = [candidate for candidate in rows if candidate["fingers"] == item.fingers]
+                if len(matching) != 1:
+                    raise cellsizes.SizesError(f"{cell}.{name}: liens size has no fingering of {item.fingers}")
+                row = matching[0]
             lines += [f"w_um = {value(row['unit_width_um'])}", f"fingers = {value(row['fingers'])}",
-                      f"objective = {value(OBJECTIVE)}", f"bias = {value([request.vgs, request.vds])}",
+                      f"objective = {value(item.objective)}", f"bias = {value([request.vgs, request.vds])}",
                       f"candidates = {len(rows)}"]
+            if item.note:
+                lines.append(f"note = {value(item.note)}")
             lines += [f"{figure} = {value(row[figure])}" for figure in cellsizes.PICK_FIGURES]
     return "\n".join(lines) + "\n"
 
@@ -141,24 +175,26 @@ def write(cache, jobs):
     for cell, instances in CELLS.items():
         for name, item in instances.items():
             if isinstance(item, Sized):
-                requests[cell, name] = sizing.Request(item.device, item.l, item.width, *points[item.point])
-    distinct = sorted(set(requests.values()), key=lambda request: (request.device, request.l, request.vgs))
-    for request in distinct:
-        sizing.check(request, OBJECTIVE)
+                requests[cell, name] = (sizing.Request(item.device, item.l, item.width, *points[item.point]),
+                                        item.objective)
+    distinct = sorted(set(requests.values()), key=lambda pair: (pair[0].device, pair[0].l, pair[0].vgs))
+    for request, objective in distinct:
+        sizing.check(request, objective)
 
-    def run(request):
+    def run(job):
+        request, objective = job
         label = f"{request.device} L = {request.l:g} at {request.vgs:g}, {request.vds:g} V"
 
         def progress(line, **options):
             print(f"cim_column.py: {label}: {line}", flush=True)
 
-        rows, chosen, state = sizing.size(request, OBJECTIVE, cache, 1, progress)
+        rows, chosen, state = sizing.size(request, objective, cache, 1, progress)
         progress(f"{len(rows)} candidates, {state}")
         return rows, chosen
 
     with ThreadPoolExecutor(max_workers=min(jobs, len(distinct))) as pool:
         results = dict(zip(distinct, pool.map(run, distinct)))
-    picks = {key: (request, *results[request]) for key, request in requests.items()}
+    picks = {key: (job[0], *results[job]) for key, job in requests.items()}
 
     # written, then read back as the comparison reads it
     text = document(rn, current, picks, tech)

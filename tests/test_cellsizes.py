@@ -58,6 +58,14 @@ l_um = 0.15
 w_um = 0.42
 fingers = 1
 rule = "inverter"
+
+[cim_comparator.MT]
+device = "nsvt"
+model = "{NFET}"
+l_um = 0.15
+w_um = 4.0
+fingers = 2
+rule = "tail"
 """
 
 NETLIST = f"""** sch_path: /somewhere/cim_bitcell.sch
@@ -201,8 +209,13 @@ def test_the_committed_sizing_is_what_its_script_writes(committed):
         assert set(committed[cell]) == set(instances), cell
         for name, item in instances.items():
             entry = committed[cell][name]
-            assert (entry["device"], entry["l_um"], entry["w_um"]) == (item.device, item.l, item.width), name
+            assert (entry["device"], entry["l_um"]) == (item.device, item.l), name
             assert entry.get("rule") == getattr(item, "rule", None), name
+            if entry.get("rule"):
+                assert (entry["w_um"], entry["fingers"]) == (item.width, item.fingers), name
+            else:
+                # a request names the total width, which its pick splits into fingers
+                assert entry["w_um"] * entry["fingers"] == pytest.approx(item.width), name
 
 
 @pytest.fixture(scope="module")

@@ -14,6 +14,7 @@ PORTS = {
                     "VSS": "met1"},
     "cim_refcell": {"RBL": "met2", "RWL": "met1", "VDD": "met1", "VSS": "met1"},
     "cim_rowdrv": {"X": "met1", "EVAL": "met2", "RWL": "met1", "VDD": "met1", "VSS": "met1"},
+    "cim_comparator": {"INP": "met2", "INN": "met1", "CLK": "met2", "DOUT": "met2", "VDD": "met2", "VSS": "met2"},
     "cim_tile16": {
         **{f"X{row}": "met1" for row in range(16)}, **{f"WWL{row}": "met1" for row in range(16)},
         "EVAL": "met2", "WBL": "met2", "WBLB": "met2", "RBL": "met2", "VDD": "met2", "VSS": "met2",
@@ -101,6 +102,29 @@ def test_devices_lists_every_instance_with_its_size():
     assert sorted(module.devices("cim_rowdrv")) == ["MNE", "MNO", "MNX", "MPE", "MPO", "MPX"]
 
 
+def test_comparator_pair_is_common_centroid_with_dummies():
+    module = generator()
+    layout, _, row = module.comparator()
+    fingers = sorted(row.pair.fingers.values(), key=lambda finger: finger.diffusion.left)
+    sides = "".join(finger.side for finger in fingers)
+    assert sides == sides[::-1] and sides.count("A") == sides.count("B")
+    centre = {side: sum(f.diffusion.center().x for f in fingers if f.side == side) / sides.count(side)
+              for side in "AB"}
+    assert centre["A"] == centre["B"]
+    for side in ("left", "right"):
+        dummy = layout.cell(f"cim_comparator_pair_dummy_{side}")
+        assert dummy is not None and dummy.parent_cells() == 1
+
+
+def test_comparator_pair_refuses_a_pattern_that_splits_a_drain():
+    module = generator()
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    build = module.Builder(layout, layout.create_cell("bad"), techfile.load())
+    with pytest.raises(module.LayoutError, match="share a drain"):
+        module.pair_block(build, "nlvt", 1.0, 4.0, "ABBA")
+
+
 @pytest.mark.parametrize("name", ["cim_tile16", "cim_column", "nokit"])
 def test_devices_refuses_a_cell_without_its_own_devices(name):
     module = generator()
@@ -111,7 +135,7 @@ def test_devices_refuses_a_cell_without_its_own_devices(name):
 def test_build_refuses_an_unknown_cell():
     module = generator()
     with pytest.raises(module.LayoutError, match="unknown cell"):
-        module.build("cim_comparator")
+        module.build("cim_timing")
 
 
 def run_script(*arguments, cwd):

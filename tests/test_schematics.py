@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "xschem"
 ROWS = 16
 
-# instance: model, W, L, drain, gate, source
+# instance: model, W, L, drain, gate, source, and nf where it is not 1
 DEVICES = {
     "cim_bitcell": {
         "MPL": ("pfet_01v8", 0.42, 0.15, "Q", "QB", "VDD"),
@@ -36,6 +36,27 @@ DEVICES = {
         "MPO": ("pfet_01v8", 0.42, 0.15, "RWL", "XEB", "VDD"),
         "MNO": ("nfet_01v8", 0.42, 0.15, "RWL", "XEB", "VSS"),
     },
+    "cim_comparator": {
+        "MT": ("nfet_01v8", 8, 0.15, "TAIL", "CLK", "VSS", 2),
+        "MIP": ("nfet_01v8_lvt", 16, 1, "XP", "INP", "TAIL", 4),
+        "MIN": ("nfet_01v8_lvt", 16, 1, "XN", "INN", "TAIL", 4),
+        "MNP": ("nfet_01v8", 12, 0.15, "OP", "ON", "XP", 3),
+        "MNN": ("nfet_01v8", 12, 0.15, "ON", "OP", "XN", 3),
+        "MPP": ("pfet_01v8", 2, 0.15, "OP", "ON", "VDD"),
+        "MPN": ("pfet_01v8", 2, 0.15, "ON", "OP", "VDD"),
+        "MRP": ("pfet_01v8", 24, 0.15, "OP", "CLK", "VDD", 6),
+        "MRN": ("pfet_01v8", 24, 0.15, "ON", "CLK", "VDD", 6),
+        "MRXP": ("pfet_01v8", 8, 0.15, "XP", "CLK", "VDD", 2),
+        "MRXN": ("pfet_01v8", 8, 0.15, "XN", "CLK", "VDD", 2),
+        "MSA1": ("pfet_01v8", 0.84, 0.15, "DOUT", "ON", "VDD"),
+        "MSA2": ("pfet_01v8", 0.84, 0.15, "DOUT", "DOUTB", "VDD"),
+        "MSA3": ("nfet_01v8", 0.84, 0.15, "DOUT", "DOUTB", "SA"),
+        "MSA4": ("nfet_01v8", 0.84, 0.15, "SA", "ON", "VSS"),
+        "MSB1": ("pfet_01v8", 0.84, 0.15, "DOUTB", "OP", "VDD"),
+        "MSB2": ("pfet_01v8", 0.84, 0.15, "DOUTB", "DOUT", "VDD"),
+        "MSB3": ("nfet_01v8", 0.84, 0.15, "DOUTB", "DOUT", "SB"),
+        "MSB4": ("nfet_01v8", 0.84, 0.15, "SB", "OP", "VSS"),
+    },
 }
 PORTS = {
     "cim_bitcell": ["WBL", "WBLB", "RBL", "WWL", "RWL", "VDD", "VSS"],
@@ -43,6 +64,7 @@ PORTS = {
     "cim_rowdrv": ["X", "EVAL", "RWL", "VDD", "VSS"],
     "cim_tile16": [f"X{row}" for row in range(ROWS)] + [f"WWL{row}" for row in range(ROWS)]
     + ["EVAL", "WBL", "WBLB", "RBL", "VDD", "VSS"],
+    "cim_comparator": ["INP", "INN", "CLK", "DOUT", "VDD", "VSS"],
 }
 TILE = {
     **{f"XD{row}": ("cim_rowdrv", [f"X{row}", "EVAL", f"RWL{row}", "VDD", "VSS"]) for row in range(ROWS)},
@@ -131,7 +153,7 @@ def mismatches(subcircuits, cell):
         if name not in expected:
             continue
         if cell in DEVICES:
-            model, width, length, drain, gate, source = expected[name]
+            model, width, length, drain, gate, source, *fingers = expected[name]
             body = "VSS" if model.startswith("n") else "VDD"
             actual = (
                 element.model,
@@ -140,7 +162,7 @@ def mismatches(subcircuits, cell):
                 int(element.parameters.get("nf", "0")),
                 element.nets,
             )
-            if actual != (f"sky130_fd_pr__{model}", width, length, 1, [drain, gate, source, body]):
+            if actual != (f"sky130_fd_pr__{model}", width, length, *(fingers or [1]), [drain, gate, source, body]):
                 found.append(f"{cell} {name} {actual}")
         elif (element.model, element.nets, element.parameters) != (*expected[name], {}):
             found.append(f"{cell} {name} {element.model} {element.nets} {element.parameters}")
@@ -188,6 +210,19 @@ def test_device_lines_carry_the_kit_parameters(netlists, cell):
 def test_a_wrong_bitcell_is_reported(netlists, old, new):
     assert old in netlists["cim_bitcell"]
     assert mismatches(parse(netlists["cim_bitcell"].replace(old, new, 1)), "cim_bitcell")
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("XMNP OP ON XP VSS", "XMNP OP OP XP VSS"),
+        ("XMRP OP CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6", "XMRP OP CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=1"),
+        ("XMSA4 SA ON VSS VSS", "XMSA4 SA DOUTB VSS VSS"),
+    ],
+)
+def test_a_wrong_comparator_is_reported(netlists, old, new):
+    assert old in netlists["cim_comparator"]
+    assert mismatches(parse(netlists["cim_comparator"].replace(old, new, 1)), "cim_comparator")
 
 
 def test_a_multiplier_on_a_project_subcircuit_is_reported(netlists):

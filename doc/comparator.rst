@@ -1,0 +1,735 @@
+Clocked comparator cim_comparator
+=================================
+
+cim_comparator decides whether the read bitline RBL is below the reference
+bitline RBLR at the end of an evaluation. It is a StrongARM latch with an
+NMOS input pair, followed by a NAND set-reset latch that holds DOUT from one
+decision to the next. Its schematic and symbol are
+``xschem/cim_comparator.sch`` and ``.sym``.
+
+Its layout is drawn by ``layout/cim_cells.py``, and it passes drc, lvs and
+pex in ``signoff run signoff/cim_column.toml``, which also holds its offset
+rows. Each figure names the command that made it. Figures are from the
+extracted cell unless they are marked as schematic level. The sizing study
+ran at schematic level before the layout existed, with the input pair as 2
+fingers of 8 um, and was not run again after the pair became 4 fingers of
+4 um.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - port
+     - direction
+     - function
+   * - INP
+     - in
+     - RBL
+   * - INN
+     - in
+     - RBLR
+   * - CLK
+     - in
+     - low: reset; rising edge: decide
+   * - DOUT
+     - out
+     - 1 when V(INP) < V(INN), that is when the count exceeds T; held
+       until the next decision
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
+
+Operation
+---------
+
+While CLK is low the tail device MT is off, and MRP, MRN, MRXP and MRXN hold
+the outputs OP and ON and the internal nodes XP and XN at VDD. With both
+OP and ON high, each NAND of the set-reset latch acts as an inverter, and
+the two hold DOUT.
+
+When CLK rises, MT pulls TAIL down and the input pair discharges XP and XN.
+The input that is higher discharges its side faster. Once XP or XN has
+fallen about a threshold below OP and ON, the cross-coupled latch n devices
+MNP and MNN conduct, OP and ON fall and split, and the latch p devices MPP
+and MPN restore the output that loses. With INP above INN, OP falls first,
+DOUTB goes high and DOUT goes low.
+
+Two effects of the kit's models shape the first 0.2 ns. The input pair's
+channel forms as TAIL falls, and the 40/60 charge partition of the model
+(xpart = 0) puts part of that charge on the drains, which lifts XP and XN to
+about 1.8 V before they fall. CLK rising also couples through the wide
+output reset devices and lifts OP and ON to about 1.57 V. The second effect
+is used on purpose. It makes the latch n devices conduct while XP is still
+near 0.7 V, where the input pair is still close to saturation, which is what
+keeps the latch's share of the offset down at 1.18 V common mode (see
+Sizing).
+
+In each NAND the set-reset input (DOUTB or DOUT) drives the upper series
+device and OP or ON drives the lower one, whose source is on VSS. The gate
+load that OP and ON see then does not depend on the stored state. With the
+inputs the other way round, a 4 mV input was decided the wrong way after a
+decision of the opposite sign.
+
+Devices
+-------
+
+W is the total width of an instance, and every finger is at least 0.84 um
+wide. n bodies are on VSS and p bodies on VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 30 10 10 8 12
+
+   * - instance
+     - model
+     - drain, gate, source
+     - W um
+     - L um
+     - nf
+     - role
+   * - MT
+     - nfet_01v8
+     - TAIL, CLK, VSS
+     - 8
+     - 0.15
+     - 2
+     - tail
+   * - MIP, MIN
+     - nfet_01v8_lvt
+     - XP, INP, TAIL and XN, INN, TAIL
+     - 16
+     - 1
+     - 4
+     - input pair
+   * - MNP, MNN
+     - nfet_01v8
+     - OP, ON, XP and ON, OP, XN
+     - 12
+     - 0.15
+     - 3
+     - latch n
+   * - MPP, MPN
+     - pfet_01v8
+     - OP, ON, VDD and ON, OP, VDD
+     - 2
+     - 0.15
+     - 1
+     - latch p
+   * - MRP, MRN
+     - pfet_01v8
+     - OP, CLK, VDD and ON, CLK, VDD
+     - 24
+     - 0.15
+     - 6
+     - output reset
+   * - MRXP, MRXN
+     - pfet_01v8
+     - XP, CLK, VDD and XN, CLK, VDD
+     - 8
+     - 0.15
+     - 2
+     - internal reset
+   * - MSA1, MSA2
+     - pfet_01v8
+     - DOUT, ON, VDD and DOUT, DOUTB, VDD
+     - 0.84
+     - 0.15
+     - 1
+     - NAND for DOUT
+   * - MSA3, MSA4
+     - nfet_01v8
+     - DOUT, DOUTB, SA and SA, ON, VSS
+     - 0.84
+     - 0.15
+     - 1
+     - NAND for DOUT
+   * - MSB1, MSB2
+     - pfet_01v8
+     - DOUTB, OP, VDD and DOUTB, DOUT, VDD
+     - 0.84
+     - 0.15
+     - 1
+     - NAND for DOUTB
+   * - MSB3, MSB4
+     - nfet_01v8
+     - DOUTB, DOUT, SB and SB, OP, VSS
+     - 0.84
+     - 0.15
+     - 1
+     - NAND for DOUTB
+
+``tests/test_schematics.py`` checks the netlist against this table, and
+``tests/test_cellsizes.py`` holds the schematic and the layout to
+``sizing/cim_column.toml``.
+
+Layout
+------
+
+The input pair lies under a row that holds every other device. Its 8
+fingers of 4 um form a common centroid of two-finger units, AABBBBAA, on one
+diffusion whose end stripes are the source TAIL, with a dummy finger on a
+diffusion of its own at each end. The dummies have every terminal on VSS,
+which LVS drops, and a ptap lies beyond each. The gates leave downwards to
+INN on metal1 and INP on metal2. The drains rise to two metal2 buses of
+nearly equal length, XN between the risers of the outer drains and XP over
+it. The tail MT stands over the pair's middle.
+
+The row is mirrored about MT: the n devices in the middle, with the set-reset
+NANDs outside the latch n devices, and the p devices of each side in an
+nwell of their own, each with an ntap at its outer end. Every terminal
+leaves on a metal1 stub, gates downwards and sources and drains upwards, to
+metal2 tracks in a channel below and above the row, with a via1 at each
+track. A net that needs both channels crosses the row in a gap of its own,
+and the pair's buses and VSS rise through gaps beside MT. In the channel
+below the row, OP and ON lie on either side of CLK, and each has DOUTB or
+DOUT as its other neighbour, because CLK's edge lifts OP and ON through the
+output reset devices and any difference in their coupling to CLK appears at
+the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure, ``signoff run signoff/cim_column.toml``
+     - value
+     - net
+     - value
+   * - area
+     - 570 um^2
+     - wiring, all nets
+     - 104 fF
+   * - XP
+     - 14.7 fF
+     - XN
+     - 14.3 fF
+   * - OP
+     - 21.3 fF
+     - ON
+     - 21.7 fF
+
+The net figures are the sums of the extracted wiring capacitors of each
+net. A first layout with the pair beside the row and tracks in the order
+that they were found put up to 1.1 fF more on one side of CLK than the
+other and 3.4 fF more on XP than on XN. Its mean offset over 40 samples
+was between -24 and +9 mV, depending on the common mode and on which
+asymmetry prevailed, which is why the row is mirrored and the channel order
+is fixed.
+
+Sizing
+------
+
+Input pair
+~~~~~~~~~~
+
+The pair is W L = 16 um^2 for its own offset, 1.36 mV of sigma_Vt a device.
+Its bias when the latch n devices start to conduct at 1.0 V common mode is
+Vgs = 0.87 V, Vds = 0.58 V (TAIL 0.13 V, XP 0.71 V, 0.16 ns after CLK
+crosses 50 %).
+
+::
+
+   build/venv/bin/python -m liens size nlvt --l 1 --width 16 --bias 0.87,0.58 --objective gm_per_cin --cache build/comparator_helper/size --jobs 2
+
+The pick is one finger of 16 um: gm 1.485 mS, Cgg 101.52 fF (99.36 fF
+device, 2.16 fF drawn), gm/Cgg 14.62 mS/pF, Rg 560 ohm, 33.5 um^2. A single
+finger cannot be laid out as a common centroid with its partner, and the
+pair's units of two fingers with the source at both ends need 4 fingers or
+more. Of those, 4 fingers of 4 um have the best gm/Cgg: gm 1.448 mS, Cgg
+101.84 fF (98.19 fF device, 3.65 fF drawn), gm/Cgg 14.21 mS/pF, 2.8 %
+under the pick, Rg 65 ohm, 31.2 um^2. ``sizing/cim_column.toml`` records
+that choice, written by ``make sizing`` from the same request with the
+default cache.
+
+Mismatch terms of the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit switches mismatch on with MC_MM_SWITCH = 1, which the sections
+tt_mm, ss_mm and so on of ``libs.tech/combined/sky130.lib.spice`` set, and
+each device draws AGAUSS(0, 1, 1) once per instance. With ``.option seed=N``
+the draws repeat from run to run and survive ``reset`` and ``alterparam``.
+The own runs here use ``benches/comparator/run DECK FOLDER --seed N``, which
+loads the section PROCESS_mm with that seed; signoff sets MC_MM_SWITCH and
+the seed itself for its samples. The constants are in
+``continuous/models_global.spice`` and their use in
+``continuous/models_fet.spice``, W and L in um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - model
+     - sigma_Vt of one device
+   * - nfet_01v8_lvt
+     - 5.456 mV / sqrt(W L)
+   * - pfet_01v8
+     - 5.856 mV / sqrt(W L)
+   * - nfet_01v8
+     - 3.356 mV / sqrt(W L) times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999),
+       because the model multiplies its whole threshold term, mismatch
+       included, by that geometry factor. It is 1.44 for the latch n devices
+       and 4.15 for a 0.42/0.15 device.
+
+Latch share
+~~~~~~~~~~~
+
+``benches/comparator/latch_share.spice`` holds a copy of the comparator
+with a DC source in series with every gate but the tail's and the NANDs'.
+For each device in turn it raises the threshold magnitude by 10 mV and finds
+the input offset by bisection to 0.05 mV, at 1.18, 1.0 and 0.8 V common
+mode. It prints each share and the estimate of the offset sigma from the
+shares and the kit's terms.
+
+::
+
+   benches/comparator/run benches/comparator/latch_share.spice build/comparator_helper/runs/FINAL2
+
+Input offset in mV per mV of threshold shift, and sigma_Vt of each device:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - device
+     - 1.18 V
+     - 1.0 V
+     - 0.8 V
+     - sigma_Vt mV
+   * - MIP
+     - 0.999
+     - 1.002
+     - 1.002
+     - 1.36
+   * - MNP, MNN
+     - 0.539 to 0.542
+     - 0.316
+     - 0.173 to 0.176
+     - 3.60
+   * - MPP, MPN
+     - under 0.003
+     - under 0.003
+     - under 0.003
+     - 10.69
+   * - MRP, MRN
+     - 0.070
+     - 0.041 to 0.044
+     - 0.023
+     - 3.09
+   * - MRXP, MRXN
+     - 0.032 to 0.035
+     - 0.026
+     - 0.015
+     - 5.35
+
+The estimate is the root sum of squares of share times sigma_Vt over the
+ten devices, MIN taken as MIP. The Monte Carlo row is 40 samples of the
+schematic with the kit's mismatch, and lies 11 to 20 % above the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - offset sigma, mV
+     - 1.18 V
+     - 1.0 V
+     - 0.8 V
+   * - latch devices alone, estimate
+     - 2.78
+     - 1.64
+     - 0.90
+   * - input pair and latch, estimate
+     - 3.38
+     - 2.53
+     - 2.13
+   * - Monte Carlo, tt
+     - 4.06
+     - 2.96
+     - 2.36
+
+The Monte Carlo row comes from
+``signoff sim build/comparator_helper/cim_column.toml offset --schematic --corner tt -j 2``,
+a copy of ``signoff/cim_column.toml`` with the comparator's schematic
+netlist, run with the 2 x 8 um pair. Its mean offsets were 0.04, 0.03 and
+0.08 mV at 1.18, 1.0 and 0.8 V. At ss_hot the same bench gave 3.46 mV
+at 1.0 V and 2.52 mV at 0.8 V, and at ss_cold 3.29 and 2.31 mV. Its 1.18 V
+figure at those corners (5.21 and 5.37 mV) is at a common mode above their
+1.14 V supply and says nothing about the column. The rows offset_sigma,
+offset_sigma_hi and offset_sigma_lo are at tt.
+
+Every sizing tried is in ``doc/comparator/latch_runs.md``. With
+the output reset devices at 1 um, no sizing brought the latch n share at
+1.18 V below 1.19 mV per mV. There the input pair leaves saturation before
+the latch n devices conduct, and the XP to XN differential collapses in
+triode. Longer latch n devices made it worse, and at L = 0.5 um and above
+the latch stalled with OP and ON near 0.6 V. Widening the output reset
+devices to 4, 8, 16 and 32 um, which lifts OP and ON further when CLK rises,
+brought it to 0.95, 0.72, 0.55 and 0.49 with latch n devices of 8/0.15. The preamplifier was not needed.
+
+Offset after extraction
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows offset_sigma, offset_sigma_hi and offset_sigma_lo run
+``benches/offset.spice`` on the extracted cell, 40 mismatch samples at tt,
+``signoff sim signoff/cim_column.toml offset --corner tt``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - 40 samples, extracted, tt
+     - 1.18 V
+     - 1.0 V
+     - 0.8 V
+   * - offset sigma, mV (limit 5)
+     - 3.62
+     - 2.48
+     - 1.92
+   * - mean offset, mV
+     - 3.13
+     - 2.48
+     - 1.83
+
+The means are from the same samples' run logs. The rows limit the sigma
+alone, and the mean is counted against the half step in the decision
+margin below.
+
+Hand estimate of the latch share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair integrates on equal capacitances at XP and XN. By the time XP has
+fallen by the latch n threshold Vt_n and MNP conducts, the differential at
+XP and XN is (gm/Id) Vt_n vin. A shift dVt of the latch n threshold moves
+that point by dVt, so it counts at the input as::
+
+   share = dVt / ((gm/Id) Vt_n),   gm/Id = 2 / (Vgs - Vt_pair)
+
+At 0.8 V the pair's bias when MNP conducts is Vgs = 0.74 V, Vds = 0.65 V.
+ngspice's op gives Vt_pair = 0.48 V for the 16/1 device there and
+Vt_n = 0.72 V for the 12/0.15 device at 0.6 V. That gives gm/Id = 7.8 /V and
+1.8 mV for a 10 mV shift, against 1.76 mV simulated.
+``tests/test_comparator.py`` holds the two within a factor of 2 and checks
+the sign. At 1.18 V, where the pair is in triode when the latch n devices
+conduct (Vgs = 0.96 V), the same formula gives 0.33 mV per mV against 0.54
+simulated.
+
+Decision time
+-------------
+
+CLK rising at 50 % to DOUT at 50 %, 5 mV input, the slower sign, each
+decision after one of the opposite sign. The common modes sit 0.02, 0.2
+and 0.4 V below vdd, which are 1.18, 1.0 and 0.8 V at 1.2 V. Command:
+``signoff sim signoff/cim_column.toml decide --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - vdd - 0.02 V, ns
+     - vdd - 0.2 V, ns
+     - vdd - 0.4 V, ns
+   * - tt
+     - 1.55
+     - 1.58
+     - 1.85
+   * - ss_cold
+     - 3.31
+     - 3.21
+     - 3.84
+   * - ss_hot
+     - 2.07
+     - 2.10
+     - 2.50
+   * - ff_cold
+     - 1.08
+     - 1.11
+     - 1.27
+   * - ff_hot
+     - 1.10
+     - 1.12
+     - 1.24
+   * - sf
+     - 1.69
+     - 1.70
+     - 1.92
+   * - fs
+     - 1.52
+     - 1.56
+     - 1.91
+
+The schematic-level run with the 2 x 8 um pair gave about half of these,
+0.81 ns at tt and 1.94 ns at ss_cold. The wiring of the routed row, 21 fF on
+each of OP and ON, makes the difference. The architecture's budget for the
+comparator and latch is 0.3 ns at tt and 1.8 ns at ss, and its
+evaluate-and-decide budget under 3 ns at ss. The specification's
+decide_time row, 10 ns at ss for the whole column, keeps a margin.
+
+Input capacitance
+-----------------
+
+AC at 100 MHz into INP, with INN at the same level. Command:
+``signoff sim signoff/cim_column.toml cin --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - state
+     - 1.18 V, fF
+     - 1.0 V, fF
+     - 0.8 V, fF
+   * - reset, CLK low
+     - 31.0
+     - 31.6
+     - 32.5
+   * - after the decision, CLK high
+     - 129.8
+     - 128.0
+     - 124.0
+
+The reset figure is the comparator's load on RBL, since the comparator is
+in reset while RBL evaluates. At schematic level it was 26.0 to 27.7 fF, so
+the layout adds about 5 fF, most of it the INP bus and its gate wiring.
+After the decision the pair is in triode with XP, XN and TAIL near VSS, and
+INP sees nearly the whole gate, Cox W L = 133 fF.
+
+``liens size`` predicts 101.84 fF for the pair's 4 x 4 um fingering at its
+bias when the latch n devices begin to conduct, Vgs = 0.87 V and
+Vds = 0.58 V. The bench measures the two steady states on either side of
+that moment and no bench holds the pair at that bias, so the prediction is
+bracketed by 31.6 and 128.0 fF at 1.0 V but not compared at its own point.
+The CLK load is 102.6 fF in reset, most of it the output reset devices,
+which cim_timing drives.
+
+Energy
+------
+
+VDD energy over one 20 ns CLK period at tt, 5 mV at 1.0 V common mode, in a
+period whose decision is opposite to the one before. Command:
+``signoff sim signoff/cim_column.toml energy --corner tt``.
+
+e_decision_fj = 410.6 fJ, from 342 fC net over the period, against 323 fJ
+at schematic level. It is drawn when CLK falls and the reset devices
+recharge XP, XN and the output that fell. About half of the schematic-level
+charge is the input pair's channel: after the decision the pair is in
+triode with its source at VSS and holds Cox W L (1.0 V - Vt) = 133 fF x
+0.52 V = 69 fC a device, drawn from VDD through XP and XN at every
+decision. The rest grew with the row's wiring. The architecture budgets
+0.10 pJ for the comparator and latch, so this figure adds about 0.31 pJ to
+the column's 0.82 pJ estimate, past the energy row of 1 pJ unless other
+parts come in under their estimates.
+
+Memory of the last decision
+---------------------------
+
+``benches/comparator/memory.spice`` searches the offset after a 30 mV
+decision each way, without mismatch. Command:
+``signoff sim signoff/cim_column.toml memory --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - offset, mV
+     - 1.18 V
+     - 1.0 V
+     - 0.8 V
+   * - after DOUT = 1
+     - 1.25
+     - 1.25
+     - 1.13
+   * - after DOUT = 0
+     - 0.48
+     - 0.42
+     - -0.07
+   * - difference
+     - 0.76
+     - 0.82
+     - 1.20
+
+At schematic level the difference was 0.15 to 0.29 mV.
+
+Decision margin (S3)
+--------------------
+
+At T = 15, RBLR has fallen by 15 steps and half a step, and RBL by 15 steps
+at count 15 or 16 at count 16. The margin is the half step against the
+comparator's offset and the read stacks' mismatch. Each stack's current
+varies with sigma s, so RBL at count n carries sqrt(n) s step of sigma and
+RBLR sqrt(15) s step. At count 16 the four replica stacks add s / 2 of one
+step through the evaluation time. The comparator term is its sigma at
+0.8 V.
+
+The stack's current sigma comes from 40 stacks (nfet_01v8 0.42/1 over
+0.42/0.15, both gates and the drain at vdd) with the kit's mismatch, three
+seeds:
+
+::
+
+   benches/comparator/run benches/comparator/stack_mismatch.spice build/comparator_helper/runs/stack_final_seed1 --seed 1
+
+The other columns take ``--seed 2`` and ``--seed 3``, and the other rows
+``--corner ss_hot`` or ``--corner ss_cold``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - corner
+     - seed 1 %
+     - seed 2 %
+     - seed 3 %
+   * - tt
+     - 4.02
+     - 3.70
+     - 4.13
+   * - ss_hot
+     - 4.62
+     - 4.35
+     - 5.17
+   * - ss_cold
+     - 7.69
+     - 8.17
+     - 10.74
+
+The margin below takes s as the root mean square of the three seeds, the
+step from the architecture (32 mV at tt, 20 mV at the worst corner, used
+here for both ss corners) and the half step at its nominal ratio of 0.5.
+The comparator term is the extracted offset sigma at 0.8 V and tt,
+1.92 mV, at every corner, since the lock's offset rows run at tt only. The
+last column also takes the extracted mean offset at 0.8 V, 1.83 mV, off the
+half step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 14 14 19 19
+
+   * - corner
+     - s %
+     - step mV
+     - stacks at 16, mV
+     - total mV
+     - margin, sigma
+     - margin with the mean, sigma
+   * - tt
+     - 3.95
+     - 32
+     - 7.04
+     - 7.30
+     - 2.2
+     - 1.9
+   * - ss_hot
+     - 4.72
+     - 20
+     - 5.26
+     - 5.60
+     - 1.8
+     - 1.5
+   * - ss_cold
+     - 8.97
+     - 20
+     - 9.99
+     - 10.17
+     - 1.0
+     - 0.8
+
+At count 15 the stacks give sqrt(30) instead of sqrt(31) and no replica
+term, which changes the margin by under 0.1 sigma. With a half-step ratio
+of 0.4 each margin falls by a fifth.
+
+The margin is under 3 sigma at every corner, and the stacks, not the
+comparator, set it. Even a perfect comparator would leave 2.3 sigma at tt.
+The stack figures are schematic level, from the runs below, and the
+column's own mismatch run, which is on the pending list, is to confirm
+them.
+The stack's sigma falls with the area of both of its devices. The upper
+device alone at 0.84/2 um (4 times the area) gives 2.74 % at tt, seed 1. Both
+devices at twice the width and the upper at twice the length (0.84/2 over
+0.84/0.15) give 1.30 % at tt, 1.30 % at ss_hot and 1.78 % at ss_cold
+(seed 1), which puts the margin at about 4.8, 3.4 and 3.3 sigma. That
+costs about 1.3 um^2 of gate a stack, some 45 um^2 over the 35 stacks
+before wiring. It doubles the RWL gate load of each stack, about 2 fJ more
+for each of the 35 drivers by the architecture's figures, some 70 fJ an
+operation with every row on, and the stack current rises by 13 %, which the
+replica line tracks.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - deck
+     - prints
+   * - ``benches/offset.spice``
+     - offset_hi_mv, offset_mv, offset_lo_mv: the differential input at
+       which DOUT flips at 1.18, 1.0 and 0.8 V, by bisection to 0.05 mV
+       with alterparam, reset and tran. A bracket of plus and minus 60 mV
+       that does not flip, or a measure that fails, ends the run with
+       ``quit 1`` and no figure for that level.
+   * - ``benches/comparator/decide.spice``
+     - t_decide_hi_ns, t_decide_ns, t_decide_lo_ns
+   * - ``benches/comparator/energy.spice``
+     - e_decision_fj
+   * - ``benches/comparator/cin.spice``
+     - cin_reset_ff and cin_decided_ff with _hi and _lo, cclk_ff
+   * - ``benches/comparator/memory.spice``
+     - offset_after_one_mv, offset_after_zero_mv and memory_mv, with _hi
+       and _lo
+   * - ``benches/comparator/latch_share.spice``
+     - the latch shares and estimates above. The deck carries its own
+       copy of the comparator, with sizes as parameters for the sizing
+       runs; a test holds them equal to the schematic's. With
+       ``--shifted``, ``benches/comparator/run`` builds the copy from the
+       cell's netlist instead, which is how signoff runs it as a command
+       bench. An extracted netlist has lost the instance names, and the
+       bench then stops with an error.
+   * - ``benches/comparator/stack_mismatch.spice``
+     - stack_mean_ua, stack_sigma_ua, stack_sigma_pct
+
+``benches/comparator/run`` runs one of these decks in ngspice outside
+signoff, with the kit's section for a corner of the limits file, an
+optional mismatch seed, the cell netlists and parameter overrides. With
+``--signoff`` it takes signoff's header, folder and supply, as a command
+bench. The schematic-level Monte Carlo above used
+``build/comparator_helper/cim_column.toml``, a copy of
+``signoff/cim_column.toml`` with the comparator's schematic netlist, before
+the layout existed. Every bench above is a ``[[bench]]`` of
+``signoff/cim_column.toml``. Only offset has rows, so ``signoff run`` runs
+only offset, and the others are run with ``signoff sim``.
+
+Tests
+-----
+
+``tests/test_comparator.py`` runs ngspice on the schematic netlist, one
+thread, about a minute in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - test
+     - checks
+   * - planted offset
+     - a source of 3 mV and of -3 mV in series with INP is found as such
+       within 0.3 mV at 1.0 V
+   * - tied inputs
+     - a bracket that never flips ends the run with no figure
+   * - garbled measure
+     - a measure line ngspice cannot read ends the run with no figure
+   * - missing netlist
+     - the run stops before ngspice
+   * - hand estimate
+     - the MNP share at 0.8 V lies within a factor of 2 of the hand
+       estimate above, and is positive
+   * - deck sizes
+     - the latch share deck's parameters equal the schematic's sizes
+   * - instance names
+     - a netlist without the schematic's instance names stops the shifted
+       copy
+
+Run by hand on all three levels, the planted offsets read 3.06, 3.09 and
+3.15 mV, and -2.92, -2.92 and -2.86 mV.

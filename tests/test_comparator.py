@@ -1,0 +1,150 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "benches/comparator/run"
+OFFSET = ROOT / "benches/offset.spice"
+LATCH_SHARE = ROOT / "benches/comparator/latch_share.spice"
+INSTANCE = "xdut inp inn clk dout vdd 0 cim_comparator"
+MEASURE = "meas tran dout_end find v(dout) at=$t_end"
+
+# bias of the input pair at the moment of decision at 0.8 V, from the run in doc/comparator.rst
+DECISION_VGS = 0.74
+DECISION_VDS = 0.65
+SHIFT_MV = 10
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xschem")
+    done = subprocess.run([ROOT / "xschem/netlist", folder], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    return folder / "cim_comparator.spice"
+
+
+def run(deck_text, folder, cells=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "deck.spice"
+    deck.write_text(deck_text)
+    command = [RUN, deck, folder / "run", *[item for path in cells for item in ("--cells", path)]]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name.strip(), float(value))
+    return done, figures
+
+
+def one_level(text, level):
+    assert text.count("foreach level 1.18 1.0 0.8") == 1
+    return text.replace("foreach level 1.18 1.0 0.8", f"foreach level {level}")
+
+
+@pytest.mark.parametrize("planted_mv", [3, -3])
+def test_the_search_finds_a_planted_offset(netlist, tmp_path, planted_mv):
+    text = one_level(OFFSET.read_text(), "1.0")
+    assert text.count(INSTANCE) == 1
+    text = text.replace(INSTANCE, f"vplant inp inp_dut {planted_mv}m\n" + INSTANCE.replace(" inp ", " inp_dut "))
+    done, figures = run(text, tmp_path, [netlist])
+    assert done.returncode == 0, done.stderr
+    assert abs(figures["offset_mv"] - planted_mv) < 0.3
+
+
+def test_tied_inputs_never_flip_and_fail_the_run(netlist, tmp_path):
+    text = one_level(OFFSET.read_text(), "1.0").replace(INSTANCE, INSTANCE.replace(" inn ", " inp "))
+    done, figures = run(text, tmp_path, [netlist])
+    assert done.returncode != 0
+    assert "offset_mv" not in figures
+    assert "does not flip" in (tmp_path / "run/run.log").read_text()
+
+
+def test_a_garbled_measure_fails_the_run(netlist, tmp_path):
+    text = one_level(OFFSET.read_text(), "1.0")
+    assert MEASURE in text
+    done, figures = run(text.replace(MEASURE, MEASURE.replace(" find ", " fnd ")), tmp_path, [netlist])
+    assert done.returncode != 0
+    assert "offset_mv" not in figures
+
+
+def test_a_missing_cell_netlist_fails_the_run(tmp_path):
+    done, figures = run(OFFSET.read_text(), tmp_path, [tmp_path / "absent.spice"])
+    assert done.returncode != 0
+    assert not figures
+
+
+def test_a_shifted_copy_needs_the_schematic_names(netlist, tmp_path):
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(netlist.read_text().replace("XMNP ", "X5 ", 1))
+    command = [RUN, LATCH_SHARE, tmp_path / "run", "--shifted", "--cells", renamed]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "no device XMNP" in done.stderr
+    assert not (tmp_path / "run/run.log").exists()
+
+
+def thresholds(tmp_path):
+    """Thresholds of the input device at its decision bias and of a latch n device, from ngspice's op."""
+    deck = f"""thresholds
+vgate_input gate_input 0 {DECISION_VGS}
+vdrain_input drain_input 0 {DECISION_VDS}
+vlatch latch 0 0.6
+xinput drain_input gate_input 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2
+xlatch latch latch 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3
+.control
+op
+let vt_input = @m.xinput.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vt_latch = @m.xlatch.msky130_fd_pr__nfet_01v8[vth]
+print vt_input vt_latch
+.endc
+.end
+"""
+    done, figures = run(deck, tmp_path / "thresholds")
+    assert done.returncode == 0, done.stderr
+    return figures["vt_input"], figures["vt_latch"]
+
+
+def test_the_latch_share_agrees_with_the_hand_estimate(tmp_path):
+    text = one_level(LATCH_SHARE.read_text(), "0.8")
+    devices = "set devices = ( mip mnp mnn mpp mpn mrp mrn mrxp mrxn )"
+    assert devices in text
+    done, figures = run(text.replace(devices, "set devices = ( mnp )"), tmp_path / "share")
+    assert done.returncode == 0, done.stderr
+    share_mv = figures["share_mnp_lo_mv"]
+
+    # The pair, integrating on equal capacitances at XP and XN, has built a differential of
+    # (gm/Id) * Vt_latch * vin by the time XP has fallen by the latch n threshold and that device
+    # turns on. A shift dVt of its threshold then counts as dVt / ((gm/Id) * Vt_latch) at the
+    # input, with gm/Id = 2 / (Vgs - Vt) for the pair in strong inversion.
+    vt_input, vt_latch = thresholds(tmp_path)
+    gm_per_id = 2 / (DECISION_VGS - vt_input)
+    hand_mv = SHIFT_MV / (gm_per_id * vt_latch)
+
+    # a raised MNP threshold slows OP, so INP must rise further: the share is positive
+    assert share_mv > 0
+    assert 0.5 < share_mv / hand_mv < 2
+
+
+def parameters(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(".param "):
+            found.update(re.findall(r"(\w+)=([\d.]+)\b(?![\w*/(])", line))
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_the_latch_share_deck_carries_the_schematic_sizes(netlist):
+    deck = parameters(LATCH_SHARE.read_text())
+    sizes = {}
+    for line in netlist.read_text().splitlines():
+        match = re.match(r"X(\w+) .* L=(\S+) W=(\S+) nf=(\S+)", line)
+        if match:
+            sizes[match[1]] = tuple(float(value) for value in match.groups()[1:])
+    groups = {"tail": "MT", "input": "MIP", "latch_n": "MNP", "latch_p": "MPP", "reset": "MRP", "reset_x": "MRXP"}
+    assert len(sizes) == 19
+    for group, instance in groups.items():
+        assert (deck[f"l_{group}"], deck[f"w_{group}"], deck[f"nf_{group}"]) == sizes[instance], group
+    assert (deck["l_nand"], deck["w_nand_p"], 1) == sizes["MSA1"]
+    assert (deck["l_nand"], deck["w_nand_n"], 1) == sizes["MSA3"]

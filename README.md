@@ -2,7 +2,7 @@
 
 LIENS sizes MOS devices on SKY130 from their extracted layout. It draws multi-finger primitives with klayout.db, extracts them with Magic and, in the finger study, simulates the extracted two-port in ngspice to derive gm, Cgg, Cp, Rg, fT and fmax against unit finger width. The method follows "Analysis of fT and fmax Dependence on Unit Gate Finger Width for RF Performance Optimization of MOSFETs", section II. The tool is to be proven on a 16-row compute-in-memory column of 8T cells at 1.2 V.
 
-This stage holds the primitives, their extraction, the test structures, the finger study with its method, its independent H21 check and its sign-off benches, the sizing command `liens size`, and the first cells of the column: the 8T bitcell, the reference cell and the row driver, with a 16-row tile of bitcells and drivers. The comparator, the timing, the write driver and the column itself follow.
+This stage holds the primitives, their extraction, the test structures, the finger study with its method, its independent H21 check and its sign-off benches, the sizing command `liens size`, and the first cells of the column: the 8T bitcell, the reference cell, the row driver, a 16-row tile of bitcells and drivers, and the clocked comparator. The timing, the write driver and the column itself follow.
 
 ## Commands
 
@@ -89,12 +89,15 @@ The fault `drop_cp` (`tests/faults/drop_cp.patch`) is a deliberate test bug that
 | cim_refcell | `xschem/cim_refcell.sch` | `layout/cim_cells.py` | the bitcell's read stack with its upper gate on VDD |
 | cim_rowdrv | `xschem/cim_rowdrv.sch` | `layout/cim_cells.py` | RWL = X AND EVAL, for rows, reference cells and replica stacks |
 | cim_tile16 | `xschem/cim_tile16.sch`, typed by `xschem/cim_tile16.py` | `layout/cim_cells.py` | sixteen rows of a row driver and a bitcell |
+| cim_comparator | `xschem/cim_comparator.sch` | `layout/cim_cells.py` | StrongARM latch and NAND set-reset latch; DOUT = 1 when INP (RBL) is below INN (RBLR) |
 
 `make schematics` runs `xschem/netlist build/xschem`, which netlists each schematic with xschem in batch and the kit's xschemrc and checks each subcircuit's ports. `make gds` writes the cells' GDS into `build/gds` beside the test structures, and `python layout/cim_cells.py --out FOLDER [CELL ...]` writes some of them. Every device is a ringless primitive of one 0.42 um finger. The cells share one vertical plan of rails, rows and channel tracks, so that a row driver abuts a bitcell or a reference cell, and flipped rows share their rails.
 
-`signoff/cim_column.toml` lists the four cells. drc, lvs and pex pass for all of them, and the spec rows of the column stay in `signoff/pending` until the comparator, the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures.
+`signoff/cim_column.toml` lists the five cells. drc, lvs and pex pass for all of them, the comparator's offset rows are met, and the other spec rows of the column stay in `signoff/pending` until the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures.
 
-`sizing/cim_column.toml` records every device of the three cells, with its `liens size` pick and predicted figures or the rule that fixes it. `make sizing` rewrites it with `sizing/cim_column.py`. `tests/test_cellsizes.py` holds the xschem netlists and the generator's devices to it.
+The comparator cim_comparator (`xschem/cim_comparator.sch`, `layout/cim_cells.py`) is a StrongARM latch with an NMOS input pair of W L = 16 um^2 a device, drawn as a common centroid with dummies, and a NAND set-reset latch that holds DOUT. `doc/comparator.rst` gives its sizing by simulation, its layout, its offset, decision time, input capacitance and energy after extraction, and the decision-margin budget of S3. The rows offset_sigma, offset_sigma_hi and offset_sigma_lo run `benches/offset.spice` on the extracted cell over 40 mismatch samples at tt in `signoff run signoff/cim_column.toml`, and are met. The other benches of `benches/comparator/` have no rows and run with `signoff sim`.
+
+`sizing/cim_column.toml` records every device of the four cells, with its `liens size` pick and predicted figures or the rule that fixes it. `make sizing` rewrites it with `sizing/cim_column.py`. `tests/test_cellsizes.py` holds the xschem netlists and the generator's devices to it.
 
 ## Tools
 
@@ -119,6 +122,7 @@ The project also needs the sign-off command `signoff`, which judges DRC, LVS, ex
 | `xschem/` | schematics and symbols of the column's cells, and `netlist`, which writes their netlists |
 | `liens/cellsizes.py` | reads `sizing/cim_column.toml` and compares a cell's devices with it |
 | `benches/cells/` | characterisation benches of the column's cells, and `run` |
+| `benches/offset.spice`, `benches/comparator/` | the comparator's offset deck, its other benches, and `run`, which runs a deck outside signoff |
 | `structures/` | schematic netlists of the test structures, written by `structures/liens_sweep.py` (`make netlists`) |
 | `signoff/` | sign-off configuration, copies of the locked limits files, and `pending` |
 | `doc/` | the design review table, the finger study with its figures, written by `make study`, and the column's cells |
