@@ -211,7 +211,10 @@ the input.
      - 21.7 fF
 
 The net figures are the sums of the extracted wiring capacitors of each
-net. A first layout with the pair beside the row and tracks in the order
+net. The cell is more than twice the 250 um^2 of the architecture's area
+estimate. The pair's bounding box leaves empty corners under the row, and
+the output reset devices alone hold 48 um of gate width, so a folded row is the first
+lever if the column's area row needs it. A first layout with the pair beside the row and tracks in the order
 that they were found put up to 1.1 fF more on one side of CLK than the
 other and 3.4 fF more on XP than on XN. Its mean offset over 40 samples
 was between -24 and +9 mV, depending on the common mode and on which
@@ -497,11 +500,36 @@ INP sees nearly the whole gate, Cox W L = 133 fF.
 
 ``liens size`` predicts 101.84 fF for the pair's 4 x 4 um fingering at its
 bias when the latch n devices begin to conduct, Vgs = 0.87 V and
-Vds = 0.58 V. The bench measures the two steady states on either side of
-that moment and no bench holds the pair at that bias, so the prediction is
-bracketed by 31.6 and 128.0 fF at 1.0 V but not compared at its own point.
-The CLK load is 102.6 fF in reset, most of it the output reset devices,
-which cim_timing drives.
+Vds = 0.58 V. The command bench ``benches/comparator/cin_bias.py`` holds
+the extracted pair at that bias: it copies the cell with TAIL, XP and XN as
+ports, holds TAIL at the common mode less 0.87 V and XP and XN 0.58 V above
+it with sources, sets CLK high so that the reset devices are off, and takes
+the capacitance of INP at 100 MHz. Command:
+``signoff sim signoff/cim_column.toml cin_bias --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pair at its decision bias
+     - 1.18 V
+     - 1.0 V
+     - 0.8 V
+   * - extracted INP, fF
+     - 99.3
+     - 101.2
+     - 103.4
+   * - ``liens size`` prediction, fF
+     -
+     - 101.84
+     -
+
+At 1.0 V the extracted input is 0.6 % under the prediction, with the INP
+wiring of the layout included and the pair's source 0.13 V above its body,
+which the prediction's source at 0 V does not have.
+``tests/test_comparator.py`` holds the two within 10 %. The CLK load is
+102.6 fF in reset, most of it the output reset devices, which cim_timing
+drives.
 
 Energy
 ------
@@ -676,6 +704,8 @@ Benches
      - e_decision_fj
    * - ``benches/comparator/cin.spice``
      - cin_reset_ff and cin_decided_ff with _hi and _lo, cclk_ff
+   * - ``benches/comparator/cin_bias.py``
+     - cin_bias_ff with _hi and _lo, a command bench
    * - ``benches/comparator/memory.spice``
      - offset_after_one_mv, offset_after_zero_mv and memory_mv, with _hi
        and _lo
@@ -705,7 +735,8 @@ Tests
 -----
 
 ``tests/test_comparator.py`` runs ngspice on the schematic netlist, one
-thread, about a minute in all.
+thread, about a minute in all, and one ``signoff sim`` on the extracted
+cell.
 
 .. list-table::
    :header-rows: 1
@@ -730,6 +761,13 @@ thread, about a minute in all.
    * - instance names
      - a netlist without the schematic's instance names stops the shifted
        copy
+   * - inner ports
+     - the copy that ``cin_bias.py`` and ``benches/cells/load.py`` make
+       adds the inner nets to the ports, and refuses a net that is missing
+       or already a port, a cell without .ends and a cell defined twice
+   * - input capacitance
+     - ``signoff sim`` of cin_bias on the extracted cell at tt lies within
+       10 % of the pair's Cgg in ``sizing/cim_column.toml``
 
 Run by hand on all three levels, the planted offsets read 3.06, 3.09 and
 3.15 mV, and -2.92, -2.92 and -2.86 mV.

@@ -316,10 +316,11 @@ R12. CI time over 60 minutes on 2 cores
 :State: Covered. The test structures take one ngspice process per device and
    corner, three AC runs each on the netlist without resistance, since its
    devices share only ideal source and body nodes. The study's points take
-   one process per device for all of their forms. On a clean clone with an
-   empty HOME, ``.ci/run`` took 295 s under ``taskset -c 0,1``, with 241 s
-   of pytest and the nine sign-off benches and the fault in 24 s. The
-   timing is made again whenever benches are added.
+   one process per device for all of their forms. The comparator's offset
+   rows take 40 samples, one process each. On a clean clone of f8ffc7d with
+   an empty HOME, ``.ci/run`` took 754 s on two cores (``taskset -c 6,7``),
+   with 340 s of pytest, 22 s for liens_devices and its fault, and 364 s for
+   the offset rows. The timing is made again whenever benches are added.
 
 Findings of the finger study
 ----------------------------
@@ -416,7 +417,8 @@ P1. Cells built of ringed primitives exceed the area
    16.7 um^2 and cim_rowdrv 18.8 um^2, each with one tap per row, and the
    16-row tile 988.5 um^2, all clean in drc, lvs and pex. The bitcell is
    three times the architecture's estimate of 12 um^2, and ``doc/cells.rst``
-   puts the column at about 2060 um^2 before its own wiring. The area row
+   and ``doc/comparator.rst`` put the column at about 2380 um^2 before its
+   own wiring, with the comparator at 570 um^2. The area row
    needs the column's layout.
 
 Second review

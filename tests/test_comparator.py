@@ -1,5 +1,7 @@
+import importlib.util
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -148,3 +150,47 @@ def test_the_latch_share_deck_carries_the_schematic_sizes(netlist):
         assert (deck[f"l_{group}"], deck[f"w_{group}"], deck[f"nf_{group}"]) == sizes[instance], group
     assert (deck["l_nand"], deck["w_nand_p"], 1) == sizes["MSA1"]
     assert (deck["l_nand"], deck["w_nand_n"], 1) == sizes["MSA3"]
+
+
+def inner_ports():
+    spec = importlib.util.spec_from_file_location("load", ROOT / "benches/cells/load.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.with_inner_ports
+
+
+CELL_TEXT = """.subckt cell A B
++ VSS
+X0 a_net tail B VSS model w=1 l=1
+.ends
+"""
+
+
+def test_inner_nets_become_ports_of_a_renamed_copy():
+    copy = inner_ports()(CELL_TEXT, "cell", ["tail", "a_net"])
+    assert copy.splitlines()[0] == ".subckt cell_tail_a_net A B VSS tail a_net"
+    assert copy.splitlines()[-1] == ".ends cell_tail_a_net"
+
+
+@pytest.mark.parametrize("text, inners, words", [
+    (CELL_TEXT, ["xp"], "has no net xp"),
+    (CELL_TEXT, ["b"], "already a port"),
+    (CELL_TEXT.replace(".ends\n", ""), ["tail"], "has no .ends"),
+    (CELL_TEXT + CELL_TEXT, ["tail"], "2 times"),
+])
+def test_a_copy_with_inner_ports_refuses_what_it_cannot_do(text, inners, words):
+    with pytest.raises(ValueError, match=words):
+        inner_ports()(text, "cell", inners)
+
+
+def test_input_capacitance_at_the_decision_bias_matches_the_sizing_prediction(tmp_path):
+    sizing = tomllib.loads((ROOT / "sizing/cim_column.toml").read_text())
+    predicted = sizing["cim_comparator"]["MIP"]["cgg_ff"]
+    done = subprocess.run(["signoff", "sim", "signoff/cim_column.toml", "cin_bias", "--corner", "tt", "-j", "1",
+                           "--out", str(tmp_path / "run")], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "Extracted netlists" in done.stdout, "the comparator has no layout, so the run is not extracted"
+    found = re.search(r"cin_bias_ff=([-+\d.eE]+)", done.stdout)
+    assert found, done.stdout
+    # the extracted input also carries the INP wiring, a few fF
+    assert abs(float(found[1]) / predicted - 1) < 0.1

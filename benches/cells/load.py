@@ -49,8 +49,8 @@ FIGURES = ("c_rwl_ff", "c_rn_ff", "rn_level_mv")
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small|no such vector")
 
 
-def with_inner_port(text, cell, inner):
-    """The cell's .subckt renamed CELL_INNER, with INNER added to its ports."""
+def with_inner_ports(text, cell, inners):
+    """The cell's .subckt renamed CELL_INNER..., with each inner net added to its ports."""
     lines = text.replace("\r", "").split("\n")
     header = re.compile(rf"(?i)^\.subckt\s+{re.escape(cell)}(\s|$)")
     starts = [index for index, line in enumerate(lines) if header.match(line)]
@@ -63,8 +63,9 @@ def with_inner_port(text, cell, inner):
     words = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:end]]).split()
     ports = [word for word in words[2:] if "=" not in word]
     settings = [word for word in words[2:] if "=" in word]
-    if inner in (port.lower() for port in ports):
-        raise ValueError(f"{inner} is already a port of {cell}")
+    for inner in inners:
+        if inner in (port.lower() for port in ports):
+            raise ValueError(f"{inner} is already a port of {cell}")
 
     body = []
     for line in lines[end:]:
@@ -74,11 +75,13 @@ def with_inner_port(text, cell, inner):
     else:
         raise ValueError(f".subckt {cell} has no .ends")
     nodes = {word.lower() for line in body if line[:1].isalpha() for word in line.split()[1:] if "=" not in word}
-    if inner not in nodes:
-        raise ValueError(f"{cell} has no net {inner}")
+    for inner in inners:
+        if inner not in nodes:
+            raise ValueError(f"{cell} has no net {inner}")
 
-    head = " ".join([".subckt", f"{cell}_{inner}", *ports, inner, *settings])
-    return "\n".join([head, *body, f".ends {cell}_{inner}"]) + "\n"
+    name = "_".join([cell, *inners])
+    head = " ".join([".subckt", name, *ports, *inners, *settings])
+    return "\n".join([head, *body, f".ends {name}"]) + "\n"
 
 
 def number(log, name):
@@ -95,7 +98,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     copy = folder / f"{CELL}_{INNER}.spice"
-    copy.write_text(with_inner_port(netlist.read_text(), CELL, INNER))
+    copy.write_text(with_inner_ports(netlist.read_text(), CELL, [INNER]))
 
     deck = folder / "load.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, copy=copy, cell=CELL,
