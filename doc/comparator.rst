@@ -769,5 +769,5 @@ cell.
      - ``signoff sim`` of cin_bias on the extracted cell at tt lies within
        10 % of the pair's Cgg in ``sizing/cim_column.toml``
 
-Run by hand on all three levels, the planted offsets read 3.06, 3.09 and
+On all three levels, in runs outside the tests, the planted offsets read 3.06, 3.09 and
 3.15 mV, and -2.92, -2.92 and -2.86 mV.

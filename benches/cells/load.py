@@ -103,15 +103,20 @@ def main():
     deck = folder / "load.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, copy=copy, cell=CELL,
                                 inner=INNER, frequency=f"{FREQUENCY_HZ:g}"))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "load.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        sys.exit(f"ngspice failed on {deck}; see {folder / 'load.log'}")
+    report(deck, FIGURES)
 
-    values = {name: number(log, name) for name in FIGURES}
+
+def report(deck, names):
+    """Run a deck in ngspice in its own folder and print the named figures; exit with a message when it fails."""
+    log_path = deck.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    if done.returncode or ERRORS.search(log):
+        sys.exit(f"ngspice failed on {deck}; see {log_path}")
+    values = {name: number(log, name) for name in names}
     if missing := [name for name, value in values.items() if value is None]:
-        sys.exit(f"ngspice printed no number for {', '.join(missing)}; see {folder / 'load.log'}")
+        sys.exit(f"ngspice printed no number for {', '.join(missing)}; see {log_path}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

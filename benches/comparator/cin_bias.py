@@ -1,10 +1,9 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
-from load import ERRORS, number, with_inner_ports  # noqa: E402
+from load import report, with_inner_ports  # noqa: E402
 
 CELL = "cim_comparator"
 INNER = ["tail", "xp", "xn"]
@@ -61,17 +60,7 @@ def main():
     deck = folder / "cin_bias.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, copy=copy,
                                 name="_".join([CELL, *INNER]), runs=runs))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "cin_bias.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        sys.exit(f"ngspice failed on {deck}; see {folder / 'cin_bias.log'}")
-    names = [f"cin_bias{suffix}_ff" for suffix in LEVELS]
-    values = {name: number(log, name) for name in names}
-    if missing := [name for name, value in values.items() if value is None]:
-        sys.exit(f"ngspice printed no number for {', '.join(missing)}; see {folder / 'cin_bias.log'}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report(deck, [f"cin_bias{suffix}_ff" for suffix in LEVELS])
 
 
 if __name__ == "__main__":
