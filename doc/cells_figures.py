@@ -83,12 +83,12 @@ discharges it.
 def plain_command(words):
     """The signoff sim command of a run, less the options that only place and pace it."""
     words = shlex.split(words)
-    kept, skip = [], False
+    kept, option_value = [], False
     for word in words:
-        if skip:
-            skip = False
+        if option_value:
+            option_value = False
         elif word in ("-j", "--out"):
-            skip = True
+            option_value = True
         else:
             kept.append(word)
     return shlex.join(kept)

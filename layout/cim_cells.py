@@ -72,16 +72,17 @@ class Builder:
             return self.layout.cell(name)
         return primitives.draw(device, l, width, fingers, layout=self.layout, name=name, ports=False, body="none")
 
-    def place(self, name, cell, x, row_y, row, turned):
-        """Place a primitive with its diffusion's left edge at x in the row whose diffusion starts at row_y.
+    def place(self, name, cell, x, row_y, mirrored, turned):
+        """Place a primitive with its diffusion's left edge at x and its diffusion's bottom at row_y.
 
-        The n row is mirrored so that its gate straps face the p row above it.
-        Any other row keeps the primitive's own orientation, gate strap below.
+        A mirrored primitive has its gate strap above the diffusion, as the n
+        row of a cell has it to face the p row; otherwise the gate strap is
+        below. A turned primitive has its drain stripe on the left.
         """
         record = primitives.described(cell)
         width = record.diffusion.width()
         height = record.diffusion.height()
-        if row == "n":
+        if mirrored:
             trans = kdb.Trans(kdb.Trans.R180, x + width, row_y + height) if turned else kdb.Trans(kdb.Trans.M0, x, row_y + height)
         else:
             trans = kdb.Trans(kdb.Trans.M90, x + width, row_y) if turned else kdb.Trans(kdb.Trans.R0, x, row_y)
@@ -129,11 +130,8 @@ class Frame:
     upper_track: tuple
     lower_li: tuple
     upper_li: tuple
-    n_gate_top: int
-    p_gate_bottom: int
     n_pad: tuple
     p_pad: tuple
-    n_strap_bottom: int
     gate_width: int
 
 
@@ -176,9 +174,8 @@ def frame(tech, n_width=WIDTH, p_width=WIDTH):
     return Frame(
         n_row=0, p_row=p_row, vss=vss, vdd_bottom=vdd_bottom, top=top,
         lower_track=lower_track, upper_track=upper_track, lower_li=lower_li, upper_li=upper_li,
-        n_gate_top=n_gate_top, p_gate_bottom=p_gate_bottom,
         n_pad=(height - n_pad.top, height - n_pad.bottom), p_pad=(p_row + p_pad.bottom, p_row + p_pad.top),
-        n_strap_bottom=n_strap_bottom, gate_width=n_record.gate_strap.width(),
+        gate_width=n_record.gate_strap.width(),
     )
 
 
@@ -215,7 +212,7 @@ class Cell:
             side = tap if not turned else {"left": "right", "right": "left"}[tap]
             tap_metal = primitives.draw_tap(cell, side, ports=False)
         row_y = self.frame.n_row if row == "n" else self.frame.p_row
-        placed = self.build.place(name, cell, x, row_y, row, turned)
+        placed = self.build.place(name, cell, x, row_y, row == "n", turned)
         placed.row = row
         placed.tap_metal = None if tap_metal is None else placed.box(tap_metal)
         return placed
@@ -255,7 +252,8 @@ class Cell:
         grid = self.tech.nm(self.tech.grid)
         gate_half = self.frame.gate_width // 2
         via_half = self.r("via.1a") // 2 + self.r("via.5a")
-        to_gate = self.stripe // 2 + self.tech.nm(0.15) // 2
+        # every gate column beside a riser is a finger of the minimum length
+        to_gate = self.stripe // 2 + self.r("poly.1a") // 2
         offset = gate_half + self.r("m1.2") + via_half - to_gate
         return -(-offset // grid) * grid + grid
 
@@ -311,15 +309,14 @@ class Cell:
 
     # edges
 
-    def close(self, left_edge=None):
-        """Set the cell's edges, then draw what runs to them: rails, implant bands and the nwell."""
+    def close(self):
+        """Set the cell's edges a half spacing beyond its shapes, and draw the rails and the boundary to them."""
         grid = self.tech.nm(self.tech.grid)
         extent = kdb.Box()
         for name in ("met1", "met2", "li", "diff", "tap", "poly"):
             extent += kdb.Region(self.top.begin_shapes_rec(self.build.layer[name])).bbox()
         margin = self.r("difftap.3") // 2 + grid
-        left = extent.left - margin if left_edge is None else left_edge
-        self.left = -(-left // grid) * grid if left_edge is not None else (left // grid) * grid
+        self.left = ((extent.left - margin) // grid) * grid
         self.right = -(-(extent.right + margin) // grid) * grid
         f = self.frame
         self.build.shape("met1", kdb.Box(self.left, f.vss.bottom, self.right, f.vss.top))
@@ -528,10 +525,10 @@ class Pair:
     right: int
 
 
-def pair_block(build, device, l, width, pattern, names=("MIP", "MIN")):
+def pair_block(build, device, l, width, pattern):
     """An interdigitated input pair of one-finger primitives on one diffusion, with a dummy finger at each end.
 
-    pattern holds "A" (the first of names) and "B" for each finger from the
+    pattern holds "A" (MIP) or "B" (MIN) for each finger from the
     left. Neighbouring fingers share a stripe, which alternates between the
     common source TAIL, at both ends, and a drain, so the pattern must pair the
     fingers around each shared drain, as in AABBBBAA. The gates leave downwards to INN on metal1 and INP on
@@ -554,20 +551,20 @@ def pair_block(build, device, l, width, pattern, names=("MIP", "MIN")):
     placed = []
     dummy = build.primitive(device, l, f"{build.top.name}_dummy_left", width)
     taps = [primitives.draw_tap(dummy, "left", ports=False)]
-    left_dummy = build.place("DUMMY_LEFT", dummy, 0, 0, "p", False)
+    left_dummy = build.place("DUMMY_LEFT", dummy, 0, 0, False, False)
     taps[0] = left_dummy.box(taps[0])
     x = left_dummy.diffusion.right + gap
     for index, side in enumerate(pattern):
         cell = build.primitive(device, l, None, width)
         # even fingers have the drain on the right, odd ones on the left
-        finger = build.place(f"{side}{index}", cell, x, 0, "p", index % 2 == 1)
+        finger = build.place(f"{side}{index}", cell, x, 0, False, index % 2 == 1)
         finger.side = side
         placed.append(finger)
         x = finger.diffusion.right - stripe
     x += stripe + gap
     dummy = build.primitive(device, l, f"{build.top.name}_dummy_right", width)
     tap = primitives.draw_tap(dummy, "right", ports=False)
-    right_dummy = build.place("DUMMY_RIGHT", dummy, x, 0, "p", False)
+    right_dummy = build.place("DUMMY_RIGHT", dummy, x, 0, False, False)
     taps.append(right_dummy.box(tap))
 
     # gate buses below, INN on metal1 and INP on metal2 under it
@@ -702,7 +699,7 @@ class RoutedRow:
             record = primitives.described(cell)
             if item.tap == "left":
                 x += record.diffusion.left - record.tap_edges["left"] + r("licon.1") + 2 * r("licon.5c")
-            placed = build.place(item.name, cell, x, y, "p", item.turned)
+            placed = build.place(item.name, cell, x, y, False, item.turned)
             placed.item = item
             placed.polarity = polarity
             self.placed[item.name] = placed

@@ -251,13 +251,8 @@ def test_a_changed_size_in_a_copy_of_the_sizing_fails(netlists, tmp_path):
 
 @pytest.mark.parametrize("cell", cellsizes.CELLS)
 def test_the_layouts_carry_the_sizing(committed, cell):
-    # not a skip: until layout/cim_cells.py lands this test fails, by intent
-    if not LAYOUT.is_file():
-        pytest.fail(f"{LAYOUT} is not there yet, so the layouts' sizes are unchecked")
     spec = importlib.util.spec_from_file_location("cim_cells", LAYOUT)
     layout = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(layout)
-    if not hasattr(layout, "devices"):
-        pytest.fail(f"{LAYOUT} has no devices(cell_name)")
     mismatches = cellsizes.compare(cellsizes.sizing_devices(committed, cell), layout.devices(cell))
     assert not mismatches, "\n".join(map(str, mismatches))
