@@ -236,13 +236,14 @@ crosses 50 %).
 
    build/venv/bin/python -m liens size nlvt --l 1 --width 16 --bias 0.87,0.58 --objective gm_per_cin --cache build/comparator_helper/size --jobs 2
 
-The pick is one finger of 16 um: gm 1.485 mS, Cgg 101.52 fF (99.36 fF
-device, 2.16 fF drawn), gm/Cgg 14.62 mS/pF, Rg 560 ohm, 33.5 um^2. A single
-finger cannot be laid out as a common centroid with its partner, and the
-pair's units of two fingers with the source at both ends need 4 fingers or
-more. Of those, 4 fingers of 4 um have the best gm/Cgg: gm 1.448 mS, Cgg
-101.84 fF (98.19 fF device, 3.65 fF drawn), gm/Cgg 14.21 mS/pF, 2.8 %
-under the pick, Rg 65 ohm, 31.2 um^2. ``sizing/cim_column.toml`` records
+The pick is one finger of 16 um: gm 1.454 mS with the extracted source and
+drain resistance (1.485 mS without), Cgg 101.52 fF, gm/Cgg 14.32 mS/pF.
+A single finger cannot be laid out as a common centroid with its partner,
+and the pair's units of two fingers with the source at both ends need 4
+fingers or more. Of those, 4 fingers of 4 um have the best gm/Cgg: gm
+1.415 mS (1.448 mS without resistance), Cgg 101.84 fF (98.19 fF device,
+3.65 fF drawn), gm/Cgg 13.90 mS/pF, 3.0 % under the pick, Rs 8.1 ohm,
+Rg 65 ohm, 31.2 um^2. ``sizing/cim_column.toml`` records
 that choice, written by ``make sizing`` from the same request with the
 default cache.
 
@@ -412,8 +413,10 @@ At 0.8 V the pair's bias when MNP conducts is Vgs = 0.74 V, Vds = 0.65 V.
 ngspice's op gives Vt_pair = 0.48 V for the 16/1 device there and
 Vt_n = 0.72 V for the 12/0.15 device at 0.6 V. That gives gm/Id = 7.8 /V and
 1.8 mV for a 10 mV shift, against 1.76 mV simulated.
-``tests/test_comparator.py`` holds the two within a factor of 2 and checks
-the sign. At 1.18 V, where the pair is in triode when the latch n devices
+``tests/test_comparator.py`` holds the two within 20 % and checks
+the sign. The band comes from the same formula at 1.0 V, where the pair is
+still saturated when MNP conducts: 2.72 mV estimated against 3.16 mV
+simulated. At 1.18 V, where the pair is in triode when the latch n devices
 conduct (Vgs = 0.96 V), the same formula gives 0.33 mV per mV against 0.54
 simulated.
 
@@ -754,7 +757,7 @@ cell.
    * - missing netlist
      - the run stops before ngspice
    * - hand estimate
-     - the MNP share at 0.8 V lies within a factor of 2 of the hand
+     - the MNP share at 0.8 V lies within 20 % of the hand
        estimate above, and is positive
    * - deck sizes
      - the latch share deck's parameters equal the schematic's sizes

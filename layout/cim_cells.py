@@ -1034,6 +1034,8 @@ def main():
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     parser.add_argument("cells", nargs="*", metavar="cell", help=f"any of {', '.join(CELLS)} (default: all)")
     args = parser.parse_args()
+    if not args.out.strip():
+        parser.exit(2, f"{parser.prog}: error: --out names no folder\n")
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; the column's cells are {', '.join(CELLS)}")

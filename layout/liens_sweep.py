@@ -12,6 +12,8 @@ def main():
     parser.add_argument("devices", nargs="*", metavar="device",
                         help=f"sweeps of each of {', '.join(study.DEVICES)} (default: all)")
     args = parser.parse_args()
+    if not args.out.strip():
+        parser.exit(2, f"{parser.prog}: error: --out names no folder\n")
     unknown = [device for device in args.devices if device not in study.DEVICES]
     if unknown:
         parser.error(f"unknown device {', '.join(unknown)}; the study has {', '.join(study.DEVICES)}")

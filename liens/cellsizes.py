@@ -4,13 +4,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from liens import sizing
 from liens import tech as techfile
 
 CELLS = ("cim_bitcell", "cim_refcell", "cim_rowdrv", "cim_comparator")
 SIZE_KEYS = ("device", "model", "l_um", "w_um", "fingers")
 REQUEST_KEYS = ("objective", "bias", "candidates")
-PICK_FIGURES = ("gm_ms", "cgg_ff", "cgg_device_ff", "cgg_drawn_ff", "cgd_ff", "cdg_ff", "rg_ohm", "ft_ghz",
-                "fmax_ghz", "gm_per_cin_ms_pf", "area_um2")
+PICK_FIGURES = ("gm_ms", "gm_lumped_ms", "cgg_ff", "cgg_device_ff", "cgg_drawn_ff", "cgd_ff", "cdg_ff", "rg_ohm",
+                "rs_ohm", "ft_ghz", "ft_lumped_ghz", "fmax_ghz", "gm_per_cin_ms_pf", "area_um2")
 READ_STACK = "read_stack"
 READ_STACK_KEYS = ("corner", "temp_c", "vdd", "rn_v", "current_ua")
 KIT_PREFIX = "sky130_fd_pr__"
@@ -45,7 +46,7 @@ def _number(value, where, whole=False, positive=True):
     return value
 
 
-def _entry(entry, where):
+def _entry(entry, where, tech):
     if not isinstance(entry, dict):
         raise SizesError(f"{where} is not a table")
     for key in SIZE_KEYS:
@@ -57,6 +58,16 @@ def _entry(entry, where):
     for key in ("l_um", "w_um"):
         _number(entry[key], f"{where}.{key}")
     _number(entry["fingers"], f"{where}.fingers", whole=True)
+
+    # the device, and the model that the kit gives it
+    spec = tech.devices.get(entry["device"])
+    if spec is None:
+        raise SizesError(f"{where}.device = {entry['device']!r} is not a device of {tech.kit}, which has"
+                         f" {', '.join(sorted(tech.devices))}")
+    if entry["model"] != spec["model"]:
+        owners = sorted(name for name, item in tech.devices.items() if item["model"] == entry["model"])
+        found = f"the model of {', '.join(owners)}" if owners else f"no model of {tech.kit}"
+        raise SizesError(f"{where}.model = {entry['model']!r} is {found}; {entry['device']} takes {spec['model']}")
 
     # either a rule or a liens size request with its pick
     if ("rule" in entry) == ("objective" in entry):
@@ -78,15 +89,26 @@ def _entry(entry, where):
     _number(entry["candidates"], f"{where}.candidates", whole=True)
     for key in PICK_FIGURES:
         _number(entry[key], f"{where}.{key}", positive=False)
+
+    # a request that liens size would refuse has no pick
+    request = sizing.Request(entry["device"], entry["l_um"], entry["w_um"] * entry["fingers"], *bias, kit=tech.kit)
+    try:
+        sizing.check(request, entry["objective"])
+    except sizing.SizeError as error:
+        raise SizesError(f"{where}: {error}") from None
     return entry
 
 
-def parse_sizing(text, source="sizing"):
+def parse_sizing(text, source="sizing", kit="sky130"):
     """Every cell of the column's sizing as {cell: {instance: entry}}, refused when garbled or incomplete."""
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{source} is not TOML: {error}") from None
+    try:
+        tech = techfile.load(kit)
+    except techfile.TechError as error:
+        raise SizesError(str(error)) from None
     unknown = sorted(set(data) - {*CELLS, READ_STACK})
     if unknown:
         raise SizesError(f"{source} has unknown tables {', '.join(unknown)}")
@@ -104,7 +126,7 @@ def parse_sizing(text, source="sizing"):
             raise SizesError(f"{source} has no cell {cell}")
         if not isinstance(data[cell], dict) or not data[cell]:
             raise SizesError(f"{source}: {cell} holds no instances")
-        cells[cell] = {name: _entry(entry, f"{cell}.{name}") for name, entry in data[cell].items()}
+        cells[cell] = {name: _entry(entry, f"{cell}.{name}", tech) for name, entry in data[cell].items()}
     return cells
 
 

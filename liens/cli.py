@@ -39,9 +39,22 @@ def run_study(args):
     if repeated:
         return refuse(f"device {', '.join(repeated)} named more than once")
     folder = Path(args.out)
-    if folder.exists() and not folder.is_dir():
+    place = study.file_in_the_way(folder)
+    if place == folder:
         return refuse(f"--out {folder} is a file, not a folder")
+    if place is not None:
+        return refuse(f"--out {folder} lies under the file {place}")
     jobs = args.jobs or cores()
+
+    # the tools, the kit and the document folder are checked before an earlier result is removed
+    from liens import report
+
+    try:
+        study.check_setup(devices)
+        if args.doc:
+            report.check_target(Path(args.doc), devices)
+    except (study.SetupError, report.ReportError) as error:
+        return refuse(str(error))
 
     # results of an earlier run go first, so that a failed run leaves no table
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,8 +76,6 @@ def run_study(args):
     print(f"liens study: extraction and extracted simulation took {timing['extracted_s']:.1f} s,"
           f" the schematic-level sweeps {timing['schematic_s']:.1f} s, a ratio of {timing['ratio']:.1f}")
     if args.doc:
-        from liens import report
-
         try:
             written = report.write(tables, timing, Path(args.doc))
         except report.ReportError as error:
@@ -103,7 +114,7 @@ def bias_pair(text):
 
 
 def run_size(args):
-    from liens import extract, method, simulate, sizing
+    from liens import extract, method, process, simulate, sizing
     from liens.primitives import DrawError
 
     request = sizing.Request(args.device, args.l, args.width, *args.bias, kit=args.kit)
@@ -115,13 +126,19 @@ def run_size(args):
     print(f"liens size: {args.device} L = {args.l:g} um, W = {args.width:g} um at Vgs = {args.bias[0]:g} V,"
           f" Vds = {args.bias[1]:g} V, tt, 27 C; objective {args.objective}", flush=True)
     try:
-        rows, chosen, state = sizing.size(request, args.objective, Path(args.cache), args.jobs or cores())
+        with process.terminate_as_interrupt():
+            rows, chosen, state = sizing.size(request, args.objective, Path(args.cache), args.jobs or cores())
     except (sizing.SizeError, extract.ExtractError, method.MethodError, simulate.SimulateError, DrawError,
             OSError) as error:
         print(f"liens size: {error}", file=sys.stderr)
         return 1
-    if state == "cached":
-        print(f"liens size: from the cache in {args.cache}")
+    except KeyboardInterrupt:
+        print("liens size: interrupted by SIGINT; its tools are ended and nothing was cached", file=sys.stderr)
+        return 130
+    except process.Terminated:
+        print("liens size: stopped by SIGTERM; its tools are ended and nothing was cached", file=sys.stderr)
+        return 143
+    print(f"liens size: {state} in {args.cache}")
     print(sizing.table(rows, chosen, args.objective), end="")
     return 0
 

@@ -176,6 +176,7 @@ def parse(text, top):
             lines.append(raw.strip())
     netlist = None
     inside = False
+    held, stray = [], None
     for line in lines:
         if not line or line.startswith("*"):
             continue
@@ -187,6 +188,7 @@ def parse(text, top):
             if keyword == ".subckt":
                 if len(words) < 2:
                     raise ExtractError(f"subcircuit line without a name in the extracted netlist: {line!r}")
+                held.append(words[1])
                 inside = words[1] == top
                 if inside and netlist is not None:
                     raise ExtractError(f"the extracted netlist holds subcircuit {top} twice")
@@ -198,7 +200,8 @@ def parse(text, top):
                 raise ExtractError(f"unparsed line in the extracted netlist: {line!r}")
             continue
         if not inside:
-            raise ExtractError(f"device line outside subcircuit {top}: {line!r}")
+            stray = stray or line
+            continue
 
         # elements
         kind = words[0][0].upper()
@@ -220,8 +223,13 @@ def parse(text, top):
             (netlist.resistors if kind == "R" else netlist.capacitors).append(element)
         else:
             raise ExtractError(f"unparsed line in the extracted netlist: {line!r}")
+
+    # a missing subcircuit explains the stray lines, so it is named first
     if netlist is None:
-        raise ExtractError(f"the extracted netlist has no subcircuit {top}")
+        found = f"it holds {', '.join(held)}" if held else "it holds no subcircuit"
+        raise ExtractError(f"the extracted netlist has no subcircuit {top}; {found}")
+    if stray:
+        raise ExtractError(f"device line outside subcircuit {top}: {stray!r}")
     return netlist
 
 
@@ -255,17 +263,27 @@ def judge(netlist, ports, gate_ports):
 
 def gate_resistance(netlist, port="G"):
     """Resistance from a port to every gate terminal on its net, the terminals tied together."""
+    return port_resistance(netlist, port, (1,), "gate", "gate wiring")
+
+
+def source_resistance(netlist, port="S"):
+    """Resistance from a port to every source or drain terminal on its net, the terminals tied together."""
+    return port_resistance(netlist, port, (0, 2), "source or drain", "wiring")
+
+
+def port_resistance(netlist, port, pins, terminal, wiring):
+    """Resistance from a port to the device terminals of the given pin positions on its net, tied together."""
     import numpy as np
 
     if port not in netlist.ports:
         raise ExtractError(f"{netlist.top}: no port {port} in the extracted netlist")
     nets = netlist.resistance_nets(port)
-    gates = {device.nets[1] for device in netlist.devices} & nets
-    if not gates:
-        raise ExtractError(f"{netlist.top}: no gate terminal on net {port}")
-    if port in gates:
-        raise ExtractError(f"{netlist.top}: a gate terminal sits on port {port} itself, with no resistor")
-    names = sorted(nets - gates)
+    ends = {device.nets[pin] for device in netlist.devices for pin in pins} & nets
+    if not ends:
+        raise ExtractError(f"{netlist.top}: no {terminal} terminal on net {port}")
+    if port in ends:
+        raise ExtractError(f"{netlist.top}: a {terminal} terminal sits on port {port} itself, with no resistor")
+    names = sorted(nets - ends)
     index = {name: k for k, name in enumerate(names)}
     matrix = np.zeros((len(names), len(names)))
     current = np.zeros(len(names))
@@ -286,7 +304,7 @@ def gate_resistance(netlist, port="G"):
                     if other in index:
                         matrix[index[node], index[other]] -= conductance
 
-        # solve with the gates at ground
+        # solve with the terminals at ground
         try:
             voltage = np.linalg.solve(matrix, current)
         except np.linalg.LinAlgError:
@@ -298,7 +316,7 @@ def gate_resistance(netlist, port="G"):
     resistance = float(voltage[index[port]])
     if not 0 < resistance <= OPEN_LIMIT:
         raise ExtractError(f"{netlist.top}: the resistor network of {port} gives {resistance:.3g} ohm, "
-                           f"which is no gate wiring")
+                           f"which is no {wiring}")
     return resistance
 
 

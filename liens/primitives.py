@@ -101,10 +101,10 @@ def check_request(device, l, unit_width, fingers, gate, kit, body="ring"):
         ("L =", l, l_units, "l_range"), ("unit width", unit_width, width_units, "w_range"),
     ):
         low, high = spec[key]
-        if not tech.nm(low) <= units <= tech.nm(high):
+        if not tech.nm(low) <= units < tech.nm(high):
             raise DrawError(
                 f"{device}: {what} {value} um is outside {low:g} to {high:g} um, "
-                f"the range that the bins of {spec['model']} cover ({key})"
+                f"the range that the bins of {spec['model']} cover, its top edge left out ({key})"
             )
 
     # windows where the card fails ngspice's parameter check

@@ -1,3 +1,4 @@
+import importlib.util
 import io
 import math
 import numbers
@@ -19,10 +20,6 @@ REFERENCE = ('"Analysis of fT and fmax Dependence on Unit Gate Finger Width for 
              ' MOSFETs"')
 REFERENCE_FT_PEAK_UM = 5.0
 REFERENCE_FMAX_PEAK_UM = 2.5
-
-# BSIM4 dwc of the kit's cards at each device's minimum L, the same in every width bin
-# (libs.tech/combined/continuous/models_fet.spice). The tables do not carry it.
-WIDTH_OFFSET_UM = {"nlvt": 0.026, "plvt": 0.0, "nnvt": 0.0}
 
 TOP_KEYS = ("model", "l_um", "fingers", "corner", "temp_c", "bias_v", "poly_sheet_ohm", "cp_ff",
             "c_per_width_ff_um", "cp_rc_ff", "cp_schematic_ff", "drawn_parasitic_ff", "ft_err_worst_pct",
@@ -74,8 +71,7 @@ def peak(rows, key):
 def write(tables, timing, folder):
     """Write finger_study.rst and its figures into folder from the study's tables; return the paths written."""
     folder = Path(folder)
-    if folder.exists() and not folder.is_dir():
-        raise ReportError(f"the document folder {folder} is a file")
+    check_target(folder)
     devices, run = checked(tables, timing)
     limits = ft_limits(devices)
 
@@ -99,6 +95,19 @@ def write(tables, timing, folder):
     path.write_text(text)
     written.append(path)
     return written
+
+
+def check_target(folder, devices=()):
+    """Refuse a document folder that is a file, or a limits file without the devices' rows, before a study runs."""
+    folder = Path(folder)
+    place = study.file_in_the_way(folder)
+    if place == folder:
+        raise ReportError(f"the document folder {folder} is a file, not a folder")
+    if place is not None:
+        raise ReportError(f"the document folder {folder} lies under the file {place}")
+    if importlib.util.find_spec("matplotlib") is None:
+        raise ReportError("matplotlib is not installed; the figures of the document need it")
+    ft_limits([{"device": device} for device in devices])
 
 
 # reading and checking the tables
@@ -152,6 +161,10 @@ def checked_device(name, table):
     if not isinstance(edges, list):
         raise ReportError(f"{where} has no list bin_edges_um")
     device["bin_edges_um"] = sorted(number({"edge": edge}, "edge", f"{where} bin_edges_um") for edge in edges)
+    offsets = table.get("dwc_um")
+    if not isinstance(offsets, list) or not offsets:
+        raise ReportError(f"{where} has no list dwc_um")
+    device["dwc_um"] = sorted({number({"dwc": dwc}, "dwc", f"{where} dwc_um") for dwc in offsets})
 
     rows = table.get("rows")
     if not isinstance(rows, list) or not rows:
@@ -552,13 +565,19 @@ def section_differences(devices):
     lines += heading("The model's width offset", "~")
     offset = []
     for device in devices:
-        dwc = WIDTH_OFFSET_UM[device["device"]]
-        if dwc:
-            term = -2 * dwc * device["c_per_width_ff_um"]
+        offsets = device["dwc_um"]
+        terms = [-2 * dwc * device["c_per_width_ff_um"] for dwc in offsets]
+        if len(offsets) > 1:
+            offset.append(f"The {device['device']} cards narrow the capacitive width of each finger by 2 dwc."
+                          f" Their bins in the sweep differ in dwc, from {offsets[0] * 1000:g} to"
+                          f" {offsets[-1] * 1000:g} nm, which at the fitted c_w gives {min(terms):+.2f} to"
+                          f" {max(terms):+.2f} fF against a schematic-level intercept of"
+                          f" {device['cp_schematic_ff']:+.2f} fF.")
+        elif offsets[0]:
             offset.append(f"The {device['device']} cards narrow the capacitive width of each finger by 2 dwc"
-                          f" (dwc = {dwc * 1000:g} nm), which at the fitted c_w gives {term:+.2f} fF against a"
-                          f" schematic-level intercept of {device['cp_schematic_ff']:+.2f} fF.")
-    zero = [device for device in devices if not WIDTH_OFFSET_UM[device["device"]]]
+                          f" (dwc = {offsets[0] * 1000:g} nm), which at the fitted c_w gives {terms[0]:+.2f} fF"
+                          f" against a schematic-level intercept of {device['cp_schematic_ff']:+.2f} fF.")
+    zero = [device for device in devices if device["dwc_um"] == [0.0]]
     if zero:
         intercepts = words(f"{device['cp_schematic_ff']:+.2f} fF" for device in zero)
         offset.append(f"The cards of {words(device['device'] for device in zero)} set dwc = 0, and their"

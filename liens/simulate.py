@@ -1,14 +1,12 @@
-import os
 import re
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from liens import process
+from liens import ngspice as runner
 
-NGSPICE_TIMEOUT = 1800
+NGSPICE_TIMEOUT = runner.TIMEOUT
 START_HZ = 10e6
 STOP_HZ = 2e12
 POINTS_PER_DECADE = 20
@@ -20,11 +18,7 @@ FEED_SHORT_OHM = 1e-3
 FEED_OPEN_OHM = 1e9
 
 ANALYSES = ("gate", "drain", "h21")
-ERRORS = re.compile(
-    r"^\s*(error\b.*|.*could not find a valid modelname.*|.*singular matrix.*|.*timestep too small.*"
-    r"|.*no such vector.*|.*unknown (?:device|parameter|subckt).*)$",
-    re.I | re.M,
-)
+ERRORS = runner.ERRORS
 
 
 class SimulateError(RuntimeError):
@@ -123,28 +117,9 @@ def _switches(group, analysis):
 
 
 def run(text, folder, ngspice="ngspice", timeout=None):
-    """Run a deck in batch mode in its own folder on one thread; return ngspice's log."""
+    """Run a deck with the runner of liens.ngspice, as deck.spice with its log ngspice.out; return the log."""
     timeout = NGSPICE_TIMEOUT if timeout is None else timeout
-    if shutil.which(ngspice) is None:
-        raise SimulateError(f"ngspice is not on PATH ({ngspice!r}); LIENS simulates with ngspice")
-    folder = Path(folder).resolve()
-    if folder.exists() and not folder.is_dir():
-        raise SimulateError(f"the simulation folder {folder} is a file")
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*.raw"):
-        old.unlink()
-    (folder / "deck.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log = folder / "ngspice.out"
-    status, output = process.run_logged([ngspice, "-b", "deck.spice"], folder, log, timeout, SimulateError, "ngspice",
-                                        env=environment)
-    if status != 0:
-        raise SimulateError(f"ngspice exited {status}; see {log}")
-    problem = ERRORS.search(output)
-    if problem:
-        raise SimulateError(f"ngspice reported {problem.group(1).strip()!r}; see {log}")
-    return output
+    return runner.run(text, folder, timeout, ngspice, error=SimulateError)
 
 
 def read_raw(path, names):
@@ -212,14 +187,21 @@ def simulate(sweep, header, folder, ngspice="ngspice", timeout=None):
 
 
 def kit_header(corner="tt", temp=27, parameters=None):
-    """Model and corner lines for a run outside signoff, from the kit under PDK_ROOT."""
+    """Model and corner lines for a run outside signoff, from the kit under PDK_ROOT.
+
+    The first line is a comment, so that a deck that begins with the header takes it as
+    its title and keeps every card.
+    """
     from liens import tech as techfile
 
     try:
         library = techfile.kit_file("libs.tech/combined/sky130.lib.spice", "the kit's model library")
     except techfile.TechError as error:
         raise SimulateError(str(error)) from None
-    lines = [f'.lib "{library}" {corner}', f".temp {temp:g}"]
+    try:
+        lines = [f"* models of the kit at {corner}", *runner.library_section(library, corner), f".temp {temp:g}"]
+    except runner.NgspiceError as error:
+        raise SimulateError(str(error)) from None
     for name, value in (parameters or {}).items():
         lines.append(f".param {name}={value:g}")
     return lines

@@ -142,6 +142,27 @@ def characterise(sweep, header, folder, gate_resistance=None, ngspice="ngspice")
     return method.analyse(sweep.device, measured)
 
 
+def check_wiring(parsed, device, netlist):
+    """Refuse a test structure that carries no extracted wiring on its gates, such as its schematic.
+
+    Magic writes a capacitor from every gate net to its neighbours, and the fT row
+    judges Cp, which holds that wiring.
+    """
+    from liens import extract, structures
+
+    extract.judge(parsed, structures.sweep_ports(device), ())
+    bare = []
+    for index, _ in points(device):
+        try:
+            extract.net_capacitance(parsed, f"G{index}")
+        except extract.ExtractError:
+            bare.append(f"G{index}")
+    if bare:
+        which = "any gate port" if len(bare) == len(points(device)) else ", ".join(bare)
+        raise extract.ExtractError(f"{parsed.top} in {netlist} has no extracted wiring capacitance on {which};"
+                                   " the fT row judges the extracted structure")
+
+
 def check_structure(device, netlist, header, folder):
     """Characterise an extracted test structure and give the figures that signoff judges.
 
@@ -153,6 +174,7 @@ def check_structure(device, netlist, header, folder):
     from liens import extract, simulate
 
     parsed = extract.parse(Path(netlist).read_text(), sweep_name(device))
+    check_wiring(parsed, device, netlist)
     sweep = structure_sweep(device, netlist)
     ports = set(parsed.ports)
     resistive = any({simulate.net_of(a), simulate.net_of(b)} & ports for _, a, b, _ in parsed.resistors)
@@ -265,8 +287,14 @@ def simulate_schematic(device, folder):
     return characterise(sweep, simulate.kit_header("tt", 27, BIAS), folder)
 
 
-def bin_edges(device, kit="sky130"):
-    """Unit widths between the study's first and last at which the kit's model changes bin, at the study's L."""
+CARD_KEYS = ("lmin", "lmax", "wmin", "wmax", "dwc")
+
+
+def model_bins(device, kit="sky130"):
+    """The bins of the device's model that hold the study's L, from the kit's cards.
+
+    Each bin gives lmin, lmax, wmin, wmax and dwc in um, and the name of its card.
+    """
     import re
 
     from liens import tech as techfile
@@ -277,15 +305,49 @@ def bin_edges(device, kit="sky130"):
     body = re.search(rf"^\.subckt\s+{model}\s.*?^\.ends", text, re.M | re.S)
     if not body:
         raise ValueError(f"{path} has no subcircuit {model}")
-    base = re.search(r"^m\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body.group(0), re.M).group(1)
-    l = LENGTHS[device] * 1e-6
-    edges = set()
-    for card in re.finditer(rf"^\.model\s+{re.escape(base)}\.\d+\s.*?(?=^\.model|\Z)", text, re.M | re.S):
-        value = {key: float(re.search(rf"\b{key}\s*=\s*([-+0-9.e]+)", card.group(0)).group(1))
-                 for key in ("lmin", "lmax", "wmin", "wmax")}
-        if value["lmin"] <= l < value["lmax"]:
-            edges |= {round(value["wmin"] * 1e6, 4), round(value["wmax"] * 1e6, 4)}
+    instance = re.search(r"^m\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body.group(0), re.M)
+    if not instance:
+        raise ValueError(f"{path}: subcircuit {model} has no device line")
+    base = instance.group(1)
+    l = LENGTHS[device]
+
+    def number(card, key):
+        found = re.search(rf"\b{key}\s*=\s*(\S+)", card.group(0))
+        try:
+            return round(float(found.group(1)) * 1e6, 6)
+        except (AttributeError, ValueError):
+            raise ValueError(f"{path}: card {card.group(1)} gives no number for {key}") from None
+
+    # only the cards that hold L need the rest
+    bins = []
+    for card in re.finditer(rf"^\.model\s+({re.escape(base)}\.\d+)\s.*?(?=^\.model|\Z)", text, re.M | re.S):
+        if number(card, "lmin") <= l < number(card, "lmax"):
+            bins.append({"card": card.group(1), **{key: number(card, key) for key in CARD_KEYS}})
+    if not bins:
+        raise ValueError(f"{path}: no card of {base} holds L = {l:g} um")
+    return bins
+
+
+def bin_edges(device, kit="sky130"):
+    """Unit widths between the study's first and last at which the kit's model changes bin, at the study's L."""
+    edges = {round(item[key], 4) for item in model_bins(device, kit) for key in ("wmin", "wmax")}
     return sorted(edge for edge in edges if UNIT_WIDTHS[0] < edge <= UNIT_WIDTHS[-1])
+
+
+def width_offsets(device, kit="sky130"):
+    """The distinct dwc, in um, of the bins that hold the study's L and unit widths."""
+    bins = model_bins(device, kit)
+    offsets = set()
+    for width in UNIT_WIDTHS:
+        holding = [item for item in bins if item["wmin"] <= width < item["wmax"]]
+        size = f"L = {LENGTHS[device]:g} um and W = {width:g} um"
+        if not holding:
+            raise ValueError(f"no card of the kit's {device} model holds {size}")
+        if len(holding) > 1:
+            cards = ", ".join(item["card"] for item in holding)
+            raise ValueError(f"cards {cards} of the kit's {device} model all hold {size}; a size takes one bin")
+        offsets.add(holding[0]["dwc"])
+    return sorted(offsets)
 
 
 def _run_record(command):
@@ -365,8 +427,44 @@ def device_table(device, rows, results, difference, schematic):
         "ft_err_worst_pct": lumped.worst_ft()["ft_err_pct"],
         "ft_err_worst_width_um": lumped.worst_ft()["unit_width_um"],
         "bin_edges_um": bin_edges(device),
+        "dwc_um": width_offsets(device),
         "rows": table_rows,
     }
+
+
+class SetupError(RuntimeError):
+    """The study cannot start; the message names the missing tool, kit file or card."""
+
+
+def file_in_the_way(path):
+    """The path, or the nearest existing folder above it, when that is a file; otherwise None."""
+    for place in (Path(path), *Path(path).parents):
+        if place.exists():
+            return None if place.is_dir() else place
+    return None
+
+
+def check_setup(devices, magic="magic", ngspice="ngspice"):
+    """Refuse a study that would stop for want of a tool, a kit file or a card, before anything runs.
+
+    The kit is read by the same functions that the run calls.
+    """
+    import shutil
+
+    from liens import extract, simulate
+
+    for tool in (magic, ngspice):
+        if shutil.which(tool) is None:
+            raise SetupError(f"{tool} is not on PATH; the study runs it")
+    try:
+        extract.magicrc()
+        extract.kit_poly_sheet()
+        simulate.kit_header("tt", 27, BIAS)
+        for device in devices:
+            bin_edges(device)
+            width_offsets(device)
+    except (extract.ExtractError, simulate.SimulateError, ValueError) as error:
+        raise SetupError(str(error)) from None
 
 
 def run_study(devices, folder, jobs, command="python -m liens study"):

@@ -3,11 +3,10 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from liens import cellsizes, extract, method, simulate, sizing
+from liens import cellsizes, extract, method, process, simulate, sizing
 from liens import tech as techfile
 from liens.primitives import DrawError
 
@@ -17,6 +16,8 @@ COMMAND = "build/venv/bin/python sizing/cim_column.py"
 VDD = 1.2
 CORNER = "tt"
 OBJECTIVE = "cin"
+FIGURES = ("gm_ms", "gm_lumped_ms", "cgg_ff", "cgg_device_ff", "cgg_drawn_ff", "cgd_ff", "cdg_ff", "rg_ohm", "rs_ohm",
+           "ft_ghz", "ft_lumped_ghz", "fmax_ghz", "gm_per_cin_ms_pf", "area_um2")
 
 PULL_UP = ("Latch pull-up at the logic minimum. A write pulls its node low through the access device against it, "
            "so it is kept as weak as the rules allow.")
@@ -29,9 +30,9 @@ LATCH = ("Sized by simulation with benches/comparator/latch_share.spice, which f
 SET_RESET = ("Set-reset latch at twice the logic minimum width. It only holds DOUT, and its inputs load OP and ON "
              "alike.")
 PAIR_BIAS = (0.87, 0.58)
-PAIR_NOTE = ("liens size picks 1 x 16 um. The pair is drawn as a common centroid of two-finger units, AABBBBAA, "
-             "with the source at both ends, which needs an even finger count of at least 4. Of those, 4 x 4 um has "
-             "the best gm per input capacitance, 2.8 % under the pick.")
+PAIR_NOTE = ("liens size picks {pick}. The pair is drawn as a common centroid of two-finger units, AABBBBAA, "
+             "with the source at both ends, which needs an even finger count of at least 4. Of those, {chosen} has "
+             "the best gm per input capacitance, {shortfall:.1f} % under the pick.")
 NAND = ("NAND2 at the logic minimum. It drives only the two gates of the output inverter on XEB, and a wider "
         "device would add load on X and on EVAL, which fans out to every row and reference driver.")
 
@@ -54,6 +55,12 @@ class Sized:
     objective: str = OBJECTIVE
     fingers: int = None
     note: str = None
+    drawable: object = None
+
+
+def common_centroid(fingers):
+    """Whether the pair's units of two fingers with the source at both ends can draw a finger count."""
+    return fingers >= 4 and fingers % 2 == 0
 
 
 # the read stack's points come from V(RN); the driver output is taken at mid-swing
@@ -73,8 +80,8 @@ CELLS = {
         "MRL": Sized("nsvt", 0.15, 0.42, "lower"),
     },
     "cim_comparator": {
-        "MIP": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE),
-        "MIN": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE),
+        "MIP": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE, common_centroid),
+        "MIN": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE, common_centroid),
         "MT": Fixed("nsvt", 0.15, 4.0, LATCH, 2),
         "MNP": Fixed("nsvt", 0.15, 4.0, LATCH, 3),
         "MNN": Fixed("nsvt", 0.15, 4.0, LATCH, 3),
@@ -152,16 +159,33 @@ def document(rn, current, picks, tech):
                 if len(matching) != 1:
                     raise cellsizes.SizesError(f"{cell}.{name}: liens size has no fingering of {item.fingers}")
                 row = matching[0]
+            if item.drawable is not None:
+                drawable = [candidate for candidate in rows if item.drawable(candidate["fingers"])]
+                best = drawable[sizing.pick(drawable, item.objective)] if drawable else None
+                if best is not row:
+                    raise cellsizes.SizesError(f"{cell}.{name}: {item.fingers} fingers is not the best fingering "
+                                               f"that the layout can draw")
             lines += [f"w_um = {value(row['unit_width_um'])}", f"fingers = {value(row['fingers'])}",
                       f"objective = {value(item.objective)}", f"bias = {value([request.vgs, request.vds])}",
                       f"candidates = {len(rows)}"]
             if item.note:
-                lines.append(f"note = {value(item.note)}")
-            lines += [f"{figure} = {value(row[figure])}" for figure in cellsizes.PICK_FIGURES]
+                figure, _ = sizing.OBJECTIVES[item.objective]
+                note = item.note.format(pick=f"{rows[chosen]['fingers']} x {rows[chosen]['unit_width_um']:g} um",
+                                        chosen=f"{row['fingers']} x {row['unit_width_um']:g} um",
+                                        shortfall=100 * (1 - row[figure] / rows[chosen][figure]))
+                lines.append(f"note = {value(note)}")
+            lines += [f"{figure} = {value(row[figure])}" for figure in FIGURES]
     return "\n".join(lines) + "\n"
 
 
-def write(cache, jobs):
+def announcer(label):
+    def progress(line, **options):
+        print(f"cim_column.py: {label}: {line}", flush=True)
+
+    return progress
+
+
+def write(cache, jobs, output=OUTPUT):
     start = time.monotonic()
     tech = techfile.load()
 
@@ -181,42 +205,41 @@ def write(cache, jobs):
     for request, objective in distinct:
         sizing.check(request, objective)
 
-    def run(job):
-        request, objective = job
-        label = f"{request.device} L = {request.l:g} at {request.vgs:g}, {request.vds:g} V"
-
-        def progress(line, **options):
-            print(f"cim_column.py: {label}: {line}", flush=True)
-
-        rows, chosen, state = sizing.size(request, objective, cache, 1, progress)
+    results = {}
+    for request, objective in distinct:
+        progress = announcer(f"{request.device} L = {request.l:g} at {request.vgs:g}, {request.vds:g} V")
+        rows, chosen, state = sizing.size(request, objective, cache, jobs, progress)
         progress(f"{len(rows)} candidates, {state}")
-        return rows, chosen
-
-    with ThreadPoolExecutor(max_workers=min(jobs, len(distinct))) as pool:
-        results = dict(zip(distinct, pool.map(run, distinct)))
+        results[request, objective] = rows, chosen
     picks = {key: (job[0], *results[job]) for key, job in requests.items()}
 
     # written, then read back as the comparison reads it
     text = document(rn, current, picks, tech)
     cellsizes.parse_sizing(text, "the written sizing")
-    OUTPUT.write_text(text)
-    print(f"cim_column.py: wrote {OUTPUT.relative_to(ROOT)} in {time.monotonic() - start:.1f} s")
+    sizing.write_whole(output, text)
+    print(f"cim_column.py: wrote {output} in {time.monotonic() - start:.1f} s")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"write {OUTPUT.relative_to(ROOT)} with liens size")
     parser.add_argument("--cache", default="build/size", help="liens size cache folder (default build/size)")
     parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
-                        help="requests sized at once, one extraction each (default: up to 4)")
+                        help="extraction workers of each request (default: up to 4)")
+    parser.add_argument("--out", type=Path, default=OUTPUT,
+                        help=f"the sizing file to write (default {OUTPUT.relative_to(ROOT)})")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        write(Path(args.cache), args.jobs)
+        with process.terminate_as_interrupt():
+            write(Path(args.cache), args.jobs, args.out)
     except (sizing.SizeError, extract.ExtractError, method.MethodError, simulate.SimulateError, DrawError,
             cellsizes.SizesError, techfile.TechError, OSError) as error:
         print(f"cim_column.py: {error}", file=sys.stderr)
         return 1
+    except (KeyboardInterrupt, process.Terminated):
+        print("cim_column.py: interrupted; its tools are ended and the sizing file is unchanged", file=sys.stderr)
+        return 130
     return 0
 
 

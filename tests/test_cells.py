@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from liens import ngspice as liens_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/cim_column.toml"
 LIMITS = ROOT / "signoff/cim_column.limits.toml"
@@ -61,16 +63,10 @@ def extracted_run(bench, folder):
 def ngspice(folder, title, body):
     """Run a deck at CORNER with the kit's models, one thread. Returns the numbers that it printed, by name."""
     conditions = corner(CORNER)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = folder / "deck.sp"
-    deck.write_text(f"{title}\n.lib {library} {conditions['process']}\n.temp {conditions['temp']}\n"
-                    f".param vdd={conditions['vdd']}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    assert done.returncode == 0 and not re.search(r"(?im)^\s*error\b|^\s*error:", log), log
+    header = [*liens_ngspice.library_section(library, conditions["process"]), f".temp {conditions['temp']}",
+              f".param vdd={conditions['vdd']}"]
+    log = liens_ngspice.run("\n".join([title, *header, body, ".end"]) + "\n", folder, timeout=120)
     return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(?:\w+\.)?(\w+) = ({NUMBER})$", log)}
 
 

@@ -1,6 +1,7 @@
 import importlib.util
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,7 @@ from liens import cellsizes
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "cim_column.toml"
-NETLISTS = ROOT / "build" / "xschem"
+WRITER = ROOT / "sizing" / "cim_column.py"
 NETLISTER = ROOT / "xschem" / "netlist"
 LAYOUT = ROOT / "layout" / "cim_cells.py"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -200,8 +201,22 @@ def committed():
     return cellsizes.read_sizing(SIZING)
 
 
-def test_the_committed_sizing_is_what_its_script_writes(committed):
-    spec = importlib.util.spec_from_file_location("cim_column", ROOT / "sizing" / "cim_column.py")
+@pytest.fixture(scope="module")
+def rewritten(tmp_path_factory):
+    """The sizing that sizing/cim_column.py writes now, run twice on one fresh cache, with what each run printed."""
+    folder = tmp_path_factory.mktemp("cim_column")
+    runs = []
+    for name in ("first.toml", "second.toml"):
+        done = subprocess.run([sys.executable, str(WRITER), "--cache", str(folder / "cache"), "--jobs", "2",
+                               "--out", str(folder / name)], cwd=ROOT, capture_output=True, text=True, timeout=3600)
+        if done.returncode != 0:
+            pytest.fail(f"{WRITER} exited {done.returncode}: {done.stderr.strip()}")
+        runs.append((folder / name, done.stdout))
+    return runs
+
+
+def test_the_committed_sizing_is_what_its_script_writes(committed, rewritten):
+    spec = importlib.util.spec_from_file_location("cim_column", WRITER)
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
     assert SIZING.read_text().startswith(f"# Written by {script.COMMAND}; do not edit by hand.")
@@ -217,17 +232,49 @@ def test_the_committed_sizing_is_what_its_script_writes(committed):
                 # a request names the total width, which its pick splits into fingers
                 assert entry["w_um"] * entry["fingers"] == pytest.approx(item.width), name
 
+    # the picks as written, and the figures to their last written digit
+    path, _ = rewritten[0]
+    fresh = cellsizes.read_sizing(path)
+    assert fresh.keys() == committed.keys()
+    for cell, instances in fresh.items():
+        assert instances.keys() == committed[cell].keys(), cell
+        for name, entry in instances.items():
+            old = committed[cell][name]
+            assert entry.keys() == old.keys(), (cell, name)
+            for key, figure in entry.items():
+                if isinstance(figure, float) and key not in ("l_um", "w_um"):
+                    assert figure == pytest.approx(old[key], rel=1e-3, abs=2e-4), (cell, name, key)
+                else:
+                    assert figure == old[key], (cell, name, key)
+    stack = re.search(r"^\[read_stack\]\n(?:.+\n)+", path.read_text(), re.M)
+    assert stack and stack.group(0) in SIZING.read_text()
+
+
+def test_the_writer_says_whether_it_characterised_or_read_the_cache(rewritten):
+    (first, first_log), (second, second_log) = rewritten
+    assert second.read_text() == first.read_text()
+    for log, state in ((first_log, "characterised and cached"), (second_log, "read from the cache")):
+        ends = re.findall(r"^cim_column\.py: .*: \d+ candidates, (.+)$", log, re.M)
+        assert ends == [state] * 5, log
+    assert "no cache entry" not in first_log + second_log
+
 
 @pytest.fixture(scope="module")
-def netlists():
-    if not NETLISTS.is_dir():
-        if not NETLISTER.is_file():
-            pytest.fail(f"{NETLISTS} is missing and {NETLISTER} is not there to write it")
-        result = subprocess.run([str(NETLISTER), str(NETLISTS)], cwd=ROOT, capture_output=True, text=True,
-                                timeout=300)
-        if result.returncode != 0:
-            pytest.fail(f"{NETLISTER} {NETLISTS} exited {result.returncode}: {result.stderr.strip()}")
-    return NETLISTS
+def netlists(tmp_path_factory):
+    """The xschem netlists of the column's cells, written for this run by xschem/netlist."""
+    if not NETLISTER.is_file():
+        pytest.fail(f"{NETLISTER} is not there to write the netlists")
+    folder = tmp_path_factory.mktemp("xschem")
+    result = subprocess.run([str(NETLISTER), str(folder)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        pytest.fail(f"{NETLISTER} {folder} exited {result.returncode}: {result.stderr.strip()}")
+    return folder
+
+
+def test_the_netlists_are_written_for_this_run(netlists):
+    assert ROOT / "build" not in netlists.parents
+    for cell in cellsizes.CELLS:
+        assert (netlists / f"{cell}.spice").stat().st_size > 0, cell
 
 
 @pytest.mark.parametrize("cell", cellsizes.CELLS)

@@ -162,3 +162,11 @@ def test_command_refuses_a_bad_request(tmp_path, arguments, words):
     assert run.returncode == 2
     assert words in run.stderr
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("out", ["", " "])
+def test_command_refuses_an_empty_out(tmp_path, out):
+    run = run_script("--out", out, "cim_refcell", cwd=tmp_path)
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == ["cim_cells.py: error: --out names no folder"]
+    assert list(tmp_path.iterdir()) == []

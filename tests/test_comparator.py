@@ -17,6 +17,9 @@ MEASURE = "meas tran dout_end find v(dout) at=$t_end"
 DECISION_VGS = 0.74
 DECISION_VDS = 0.65
 SHIFT_MV = 10
+# The estimate missed the simulated MNP share by 1 % at 0.8 V and 17 % at 1.0 V, where the pair is
+# still saturated when MNP conducts (Vgs 0.87 V, Vds 0.60 V), and by 61 % at 1.18 V, where it is not.
+ESTIMATE_TOLERANCE = 0.2
 
 
 @pytest.fixture(scope="module")
@@ -93,7 +96,7 @@ def thresholds(tmp_path):
 vgate_input gate_input 0 {DECISION_VGS}
 vdrain_input drain_input 0 {DECISION_VDS}
 vlatch latch 0 0.6
-xinput drain_input gate_input 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=2
+xinput drain_input gate_input 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4
 xlatch latch latch 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3
 .control
 op
@@ -106,6 +109,22 @@ print vt_input vt_latch
     done, figures = run(deck, tmp_path / "thresholds")
     assert done.returncode == 0, done.stderr
     return figures["vt_input"], figures["vt_latch"]
+
+
+def agrees_with_the_estimate(share_mv, hand_mv):
+    # a raised MNP threshold slows OP, so INP must rise further and the share is positive
+    return share_mv > 0 and abs(share_mv / hand_mv - 1) < ESTIMATE_TOLERANCE
+
+
+@pytest.mark.parametrize("share_mv, agrees", [
+    (1.0, True), (0.81, True), (0.79, False), (1.19, True), (1.21, False), (1.61, False), (-1.0, False),
+])
+def test_the_estimate_band(share_mv, agrees):
+    assert agrees_with_the_estimate(share_mv, 1.0) is agrees
+
+
+def test_a_negative_estimate_never_agrees():
+    assert not agrees_with_the_estimate(1.0, -1.0)
 
 
 def test_the_latch_share_agrees_with_the_hand_estimate(tmp_path):
@@ -123,10 +142,7 @@ def test_the_latch_share_agrees_with_the_hand_estimate(tmp_path):
     vt_input, vt_latch = thresholds(tmp_path)
     gm_per_id = 2 / (DECISION_VGS - vt_input)
     hand_mv = SHIFT_MV / (gm_per_id * vt_latch)
-
-    # a raised MNP threshold slows OP, so INP must rise further: the share is positive
-    assert share_mv > 0
-    assert 0.5 < share_mv / hand_mv < 2
+    assert agrees_with_the_estimate(share_mv, hand_mv), (share_mv, hand_mv)
 
 
 def parameters(text):

@@ -259,6 +259,17 @@ def test_missing_subcircuit_fails():
         extract.parse(".subckt other G D S B\n.ends\n", "top")
 
 
+@pytest.mark.parametrize("text, message", [
+    (".subckt liens_sweep_plvt G1 D1 S B\nX0 D1 G1 S B sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35\nC0 G1 B 1f\n.ends\n",
+     "the extracted netlist has no subcircuit liens_sweep_nlvt; it holds liens_sweep_plvt$"),
+    ("X0 D1 G1 S B sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15\n",
+     "the extracted netlist has no subcircuit liens_sweep_nlvt; it holds no subcircuit$"),
+])
+def test_netlist_of_another_cell_names_the_missing_subcircuit(text, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.parse(text, "liens_sweep_nlvt")
+
+
 def network(resistors):
     return extract.parse(NETLIST.format(resistors=resistors), "top")
 
@@ -391,3 +402,41 @@ def test_capacitance_between_unjoined_nets_fails():
         extract.capacitance_between(netlist, "S", "B")
     with pytest.raises(ExtractError, match="no port X"):
         extract.capacitance_between(netlist, "G", "X")
+
+
+SOURCES = """\
+.subckt top G D S B
+X0 S.t0 G D.t0 B sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X1 D.t1 G S.t1 B sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+{resistors}
+.ends
+"""
+SOURCE_NETWORK = "R0 S S.n0 10\nR1 S.n0 S.t0 40\nR2 S.n0 S.t1 60\nR3 D D.t0 5\nR4 D.t1 D 15"
+
+
+def test_source_resistance_of_a_known_network():
+    # 10 ohm to a node that reaches the two tied sources through 40 and 60 ohm, and
+    # drains on 5 and 15 ohm, with one source in the drain position as Magic may write it
+    netlist = extract.parse(SOURCES.format(resistors=SOURCE_NETWORK), "top")
+    assert extract.source_resistance(netlist) == pytest.approx(10 + 40 * 60 / 100)
+    assert extract.source_resistance(netlist, "D") == pytest.approx(5 * 15 / 20)
+
+
+@pytest.mark.parametrize("text, port, message", [
+    (SOURCES.format(resistors=SOURCE_NETWORK), "S7", "no port S7 in the extracted netlist"),
+    (SOURCES.format(resistors=SOURCE_NETWORK), "G", "no source or drain terminal on net G"),
+    (SOURCES.format(resistors="R0 S S.n0 10").replace("S.t0", "S"), "S", "a source or drain terminal sits on port S itself"),
+    (SOURCES.format(resistors="R0 S S.n0 1\nR1 S.n0 S.t0 1e300\nR2 S.n0 S.t1 1e300"), "S",
+     "the resistor network of S is singular"),
+    (SOURCES.format(resistors="R0 S S.t0 1e300\nR1 S S.t1 1e300"), "S", "gives 5e[+]299 ohm, which is no wiring"),
+])
+def test_source_resistance_of_a_broken_network_fails(text, port, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.source_resistance(extract.parse(text, "top"), port)
+
+
+def test_source_resistance_through_an_open_resistor_fails():
+    netlist = extract.parse(SOURCES.format(resistors=SOURCE_NETWORK), "top")
+    netlist.resistors[1] = ("R1", "S.n0", "S.t0", math.inf)
+    with pytest.raises(ExtractError, match="resistor of inf ohm between S.n0 and S.t0"):
+        extract.source_resistance(netlist)

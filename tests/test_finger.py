@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from liens import primitives, simulate, study
+from liens import extract, primitives, report, simulate, structures, study
 
 import handcalc
 
@@ -143,10 +143,40 @@ def test_gm_and_cgg_against_the_operating_point(tmp_path, schematic):
     assert row["cgg_ff"] == pytest.approx(cgg * 1e15, rel=0.05)
 
 
-# the signoff bench on a netlist without resistance
-def test_check_structure_on_the_schematic_netlist(tmp_path):
-    netlist = study.ROOT / "structures" / "liens_sweep_nnvt.spice"
-    figures = study.check_structure("nnvt", netlist, simulate.kit_header("tt", 27, study.BIAS), tmp_path)
-    assert figures["ft_err_pct"] < 1.5
+# the signoff bench on the structure extracted without resistance, as signoff hands it over
+@pytest.fixture(scope="module")
+def extracted_structure(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("structure")
+    layout, top = structures.sweep_layout("nlvt")
+    gds = folder / f"{top.name}.gds"
+    layout.write(str(gds))
+    return extract.extract(gds, top.name, folder, ports=structures.sweep_ports("nlvt"), gate_ports=(),
+                           resistance=False).path
+
+
+def test_check_structure_on_the_extracted_netlist(tmp_path, extracted_structure):
+    figures = study.check_structure("nlvt", extracted_structure, simulate.kit_header("tt", 27, study.BIAS), tmp_path)
+    assert figures["ft_err_pct"] < report.ft_limits([{"device": "nlvt"}])["nlvt"]
     assert figures["worst_width_um"] in study.UNIT_WIDTHS
+    assert figures["cp_ff"] > 0
     assert (tmp_path / "result.json").is_file()
+
+
+@pytest.mark.parametrize("device", study.DEVICES)
+def test_check_structure_refuses_the_schematic_netlist(tmp_path, device):
+    netlist = study.ROOT / "structures" / f"{study.sweep_name(device)}.spice"
+    with pytest.raises(extract.ExtractError, match="has no extracted wiring capacitance on any gate port;"):
+        study.check_structure(device, netlist, simulate.kit_header("tt", 27, study.BIAS), tmp_path / "run")
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("bare", [["G3"], ["G3", "G11"]])
+def test_check_structure_refuses_a_gate_without_wiring(tmp_path, extracted_structure, bare):
+    lines = extracted_structure.read_text().splitlines()
+    kept = [line for line in lines if not (line.startswith("C") and set(line.split()[1:3]) & set(bare))]
+    assert len(kept) < len(lines)
+    netlist = tmp_path / "liens_sweep_nlvt.spice"
+    netlist.write_text("\n".join(kept) + "\n")
+    with pytest.raises(extract.ExtractError, match=f"capacitance on {', '.join(bare)};"):
+        study.check_structure("nlvt", netlist, simulate.kit_header("tt", 27, study.BIAS), tmp_path / "run")
+    assert not (tmp_path / "run").exists()

@@ -1,8 +1,6 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,7 +8,7 @@ import klayout.db as kdb
 import numpy
 import pytest
 
-from liens import primitives
+from liens import ngspice, primitives
 from liens import tech as techfile
 from liens.primitives import DrawError
 
@@ -60,18 +58,20 @@ def test_refused_requests_draw_nothing(request_args, message):
     "request_args, message",
     [
         (("nlvt", 150, 1.2, 4), r"L = 150 um is outside 0\.15 to 20\.2 um"),
-        (("nlvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um"),
-        (("plvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.35 to 20\.2 um"),
+        (("nlvt", 20.2, 0.42, 1), r"L = 20\.2 um is outside 0\.15 to 20\.2 um"),
+        (("plvt", 20.2, 0.42, 1), r"L = 20\.2 um is outside 0\.35 to 20\.2 um"),
         (("nnvt", 0.91, 0.42, 1), r"L = 0\.91 um is outside 0\.5 to 0\.908 um"),
+        (("nlvt", 0.15, 1010, 1), r"unit width 1010 um is outside 0\.42 to 1010 um"),
+        (("plvt", 0.35, 1010, 1), r"unit width 1010 um is outside 0\.42 to 1010 um"),
+        (("nnvt", 0.5, 101, 1), r"unit width 101 um is outside 0\.42 to 101 um"),
+        (("nsvt", 20.2, 0.42, 1), r"L = 20\.2 um is outside 0\.15 to 20\.2 um, the range that the bins of "
+                                  r"sky130_fd_pr__nfet_01v8 cover, its top edge left out"),
+        (("psvt", 20.2, 0.42, 1), r"L = 20\.2 um is outside 0\.15 to 20\.2 um, the range that the bins of "
+                                  r"sky130_fd_pr__pfet_01v8 cover, its top edge left out"),
+        (("nsvt", 0.15, 1010, 1), r"unit width 1010 um is outside 0\.42 to 1010 um"),
+        (("psvt", 0.15, 1010, 1), r"unit width 1010 um is outside 0\.42 to 1010 um"),
+        (("nlvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um"),
         (("nlvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
-        (("plvt", 0.35, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
-        (("nnvt", 0.5, 101.005, 1), r"unit width 101\.005 um is outside 0\.42 to 101 um"),
-        (("nsvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um, the range that the bins of "
-                                    r"sky130_fd_pr__nfet_01v8 cover"),
-        (("psvt", 20.205, 0.42, 1), r"L = 20\.205 um is outside 0\.15 to 20\.2 um, the range that the bins of "
-                                    r"sky130_fd_pr__pfet_01v8 cover"),
-        (("nsvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
-        (("psvt", 0.15, 1010.005, 1), r"unit width 1010\.005 um is outside 0\.42 to 1010 um"),
         (("nlvt", 0.15, 1e6, 4), r"unit width 1000000\.0 um is outside 0\.42 to 1010 um"),
     ],
 )
@@ -82,16 +82,15 @@ def test_requests_past_the_model_bins_draw_nothing(request_args, message):
 @pytest.mark.parametrize(
     "request_args, message",
     [
-        (("psvt", 20.2, 0.42, 1), r"psvt: L = 20\.2 um at unit width 0\.42 um lies in L 19\.96 to 20\.2 um, "
-                                  r"W 0\.42 to 0\.51 um, where the card of sky130_fd_pr__pfet_01v8 fails ngspice's "
-                                  r"parameter check at tt \(refused\)"),
-        (("psvt", 20.0, 0.42, 1), r"lies in L 19\.96 to 20\.2 um, W 0\.42 to 0\.51 um"),
-        (("psvt", 6.19, 0.55, 2), r"lies in L 6\.19 to 20\.2 um, W 0\.51 to 0\.55 um, .* at ff"),
-        (("psvt", 8, 1.005, 2), r"lies in L 5\.94 to 20\.2 um, W 1\.005 to 1\.04 um, .* at ss"),
-        (("psvt", 10, 7, 2), r"lies in L 7\.97 to 20\.2 um, W 6\.97 to 7 um, .* at ff"),
+        (("psvt", 20.195, 0.42, 1), r"psvt: L = 20\.195 um at unit width 0\.42 um lies in L 19\.965 to 20\.2 um, "
+                                    r"W 0\.42 to 0\.55 um, where the card of sky130_fd_pr__pfet_01v8 fails ngspice's "
+                                    r"parameter check at ss \(refused\)"),
+        (("psvt", 19.555, 0.505, 2), r"lies in L 6\.31 to 19\.555 um, W 0\.505 to 0\.55 um, .* at ff"),
+        (("psvt", 5.555, 1.04, 2), r"lies in L 5\.555 to 20\.2 um, W 1 to 1\.04 um, .* at ss"),
+        (("psvt", 7.98, 6.97, 2), r"lies in L 7\.98 to 20\.2 um, W 6\.97 to 7 um, .* at ff"),
         (("nsvt", 18.8, 0.43, 2), r"lies in L 18\.8 to 20\.2 um, W 0\.42 to 0\.43 um, where the card of "
                                   r"sky130_fd_pr__nfet_01v8 fails .* at ss"),
-        (("plvt", 0.81, 0.54, 2), r"lies in L 0\.81 to 20\.2 um, W 0\.54 to 0\.55 um, where the card of "
+        (("plvt", 0.89, 0.54, 2), r"lies in L 0\.89 to 20\.2 um, W 0\.54 to 0\.55 um, where the card of "
                                   r"sky130_fd_pr__pfet_01v8_lvt fails .* at ff"),
     ],
 )
@@ -103,8 +102,12 @@ def test_requests_where_the_card_fails_draw_nothing(request_args, message):
 
 @pytest.mark.parametrize(
     "device, l, width",
-    [("psvt", 19.955, 0.42), ("psvt", 20.2, 0.555), ("psvt", 6.185, 0.55), ("psvt", 20.2, 1.0), ("psvt", 20.2, 1.045),
-     ("psvt", 20.2, 7.005), ("nsvt", 18.795, 0.42), ("nsvt", 20.2, 0.435), ("plvt", 0.805, 0.55), ("plvt", 20.2, 0.535)],
+    [("psvt", 19.96, 0.42), ("psvt", 20.195, 0.555),
+     ("psvt", 6.305, 0.545), ("psvt", 19.56, 0.545), ("psvt", 8.0, 0.5), ("psvt", 8.0, 0.555),
+     ("psvt", 5.55, 1.0), ("psvt", 8.0, 0.995), ("psvt", 8.0, 1.045),
+     ("psvt", 7.975, 6.995), ("psvt", 8.0, 6.965), ("psvt", 8.0, 7.005),
+     ("nsvt", 18.795, 0.42), ("nsvt", 20.195, 0.435),
+     ("plvt", 0.885, 0.545), ("plvt", 1.0, 0.535), ("plvt", 1.0, 0.555)],
 )
 def test_sizes_just_outside_a_window_are_drawn(device, l, width):
     tech = techfile.load()
@@ -213,7 +216,7 @@ def test_numpy_numbers_are_drawn_as_plain_numbers(fingers, l, width):
     [
         (("nlvt", 0.15, 1.2, 16), "liens_nlvt_l0p15_w1p2_nf16"),
         (("nlvt", 0.15, 10, 16), "liens_nlvt_l0p15_w10_nf16"),
-        (("nlvt", 20.2, 1010, 1), "liens_nlvt_l20p2_w1010_nf1"),
+        (("nlvt", 20.195, 1009.995, 1), "liens_nlvt_l20p195_w1009p995_nf1"),
         (("nlvt", 0.15, 1000.005, 1), "liens_nlvt_l0p15_w1000p005_nf1"),
         (("plvt", 0.35, 1009.995, 2, "both_sides"), "liens_plvt_l0p35_w1009p995_nf2_2g"),
         (("nnvt", 0.905, 100.005, 1), "liens_nnvt_l0p905_w100p005_nf1"),
@@ -282,18 +285,18 @@ def drawn_size(cell, tech):
         ("nlvt", 0.155, 1.205, 3),
         ("plvt", 2.0, 3.5, 2),
         ("nnvt", 0.8, 2.5, 2),
-        ("nlvt", 20.2, 0.42, 1),
-        ("plvt", 20.2, 0.42, 1),
+        ("nlvt", 20.195, 0.42, 1),
+        ("plvt", 20.195, 0.42, 1),
         ("nnvt", 0.905, 0.42, 1),
-        ("nlvt", 0.15, 1010, 1),
-        ("plvt", 0.35, 1010, 1),
-        ("nnvt", 0.5, 101, 1),
+        ("nlvt", 0.15, 1009.995, 1),
+        ("plvt", 0.35, 1009.995, 1),
+        ("nnvt", 0.5, 100.995, 1),
         ("nsvt", 0.155, 1.205, 3),
         ("psvt", 2.0, 3.5, 2),
-        ("nsvt", 20.2, 0.435, 1),
-        ("psvt", 20.2, 0.56, 1),
-        ("nsvt", 0.15, 1010, 1),
-        ("psvt", 0.15, 1010, 1),
+        ("nsvt", 20.195, 0.435, 1),
+        ("psvt", 20.195, 0.56, 1),
+        ("nsvt", 0.15, 1009.995, 1),
+        ("psvt", 0.15, 1009.995, 1),
     ],
 )
 @pytest.mark.parametrize("body", ["ring", "none"])
@@ -474,9 +477,9 @@ def test_model_ranges_are_the_kits_bins():
 
 
 def drawable(tech, low, high):
-    """The lowest and highest grid points from low to high in um, in database units."""
+    """The lowest and highest grid points from low up to, not including, high in um, in database units."""
     grid = tech.nm(tech.grid)
-    return -(-tech.nm(low) // grid) * grid, tech.nm(high) // grid * grid
+    return -(-tech.nm(low) // grid) * grid, (tech.nm(high) - 1) // grid * grid
 
 
 def probe_points(tech, device):
@@ -509,23 +512,22 @@ def probe_points(tech, device):
 def run_ngspice(folder, decks):
     """Operating points of named decks, each a process corner and its instances, run side by side.
 
-    Return the exit status and output of each deck by name.
+    Return the exit status and output of each deck by name. The model check stays on, since
+    the refused windows are where ngspice's parameter check stops on the kit's cards.
     """
-    assert shutil.which("ngspice"), "ngspice is not on the path"
     library = kit_file("libs.tech/combined/sky130.lib.spice")
 
     def run(name):
         corner, instances = decks[name]
-        lines = [f"* operating point at {corner}", f".lib {library} {corner}"] + instances
+        lines = [f"* operating point at {corner}", *ngspice.library_section(library, corner), *instances]
         lines += ["Vg g 0 0.5", "Vd d 0 0.1", ".control", "op", "print i(Vd)", ".endc", ".end"]
-        (folder / name).mkdir()
-        (folder / name / "deck.spice").write_text("\n".join(lines) + "\n")
-        done = subprocess.run(
-            ["ngspice", "-b", "deck.spice"], cwd=folder / name, capture_output=True, text=True, timeout=300,
-        )
-        return done.returncode, done.stdout + done.stderr
+        try:
+            return 0, ngspice.run("\n".join(lines) + "\n", folder / name, timeout=300, model_check=True)
+        except ngspice.NgspiceError:
+            return 1, (folder / name / "ngspice.out").read_text()
 
-    with ThreadPoolExecutor(max_workers=min(len(decks), len(os.sched_getaffinity(0)))) as pool:
+    # three ngspice processes at most, since the machine is shared
+    with ThreadPoolExecutor(max_workers=min(len(decks), 3, len(os.sched_getaffinity(0)))) as pool:
         return dict(zip(decks, pool.map(run, decks)))
 
 

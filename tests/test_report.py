@@ -1,11 +1,14 @@
 import copy
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from liens import report
+from liens import study as finger_study
 from liens.report import ReportError
 
 RUN = {"command": "python -m liens study --out build/study", "started": "2026-01-05 09:30 UTC",
@@ -49,7 +52,8 @@ def device_table(device, l_um, bias_v):
         "device": device, "model": f"sky130_fd_pr__{device}_model", "l_um": l_um, "fingers": 16, "corner": "tt",
         "temp_c": 27, "bias_v": bias_v, "poly_sheet_ohm": 48.2, "cp_ff": 2.0, "c_per_width_ff_um": 20.0,
         "cp_rc_ff": 0.5, "cp_schematic_ff": -1.2, "drawn_parasitic_ff": 3.2, "ft_err_worst_pct": 1.25,
-        "ft_err_worst_width_um": 4.0, "bin_edges_um": [4.0], "rows": rows, "run": dict(RUN), "curves": curves,
+        "ft_err_worst_width_um": 4.0, "bin_edges_um": [4.0], "dwc_um": [0.026 if device == "nlvt" else 0.0],
+        "rows": rows, "run": dict(RUN), "curves": curves,
     }
 
 
@@ -147,6 +151,9 @@ def test_document_says_when_a_bin_edge_cannot_be_judged():
     (lambda t, _: t["nlvt"]["curves"]["4"]["rc"].pop(), "curve rc at 4 um is missing or of the wrong length"),
     (lambda t, _: t["plvt"]["rows"][2].update(rg_intercept_ohm=3.0), "the rc curve at 10 um has an intercept"),
     (lambda t, _: t["nlvt"].update(ft_err_worst_pct=0.5), "is not the error of that row"),
+    (lambda t, _: t["plvt"].pop("dwc_um"), "the plvt table has no list dwc_um"),
+    (lambda t, _: t["nlvt"].update(dwc_um=[]), "the nlvt table has no list dwc_um"),
+    (lambda t, _: t["nlvt"].update(dwc_um=[0.026, "26 nm"]), "dwc is '26 nm', not a number"),
 ])
 def test_a_garbled_table_fails_with_a_clear_error_and_writes_nothing(tmp_path, spoil, message):
     tables, timing = study()
@@ -186,3 +193,76 @@ def test_the_tables_are_not_changed():
     before = copy.deepcopy((tables, timing))
     text_of(tables, timing)
     assert (tables, timing) == before
+
+
+MODELS = "libs.tech/combined/continuous/models_fet.spice"
+
+
+def kit_with(root, cards, value, key="dwc"):
+    """A kit under root whose model file is the real one with one parameter of some cards changed."""
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A" / MODELS).read_text()
+    for card in cards:
+        block = re.search(rf"^\.model {re.escape(card)} .*?(?=^\.model)", text, re.M | re.S).group(0)
+        text = text.replace(block, re.sub(rf"\b{key} = \S+", f"{key} = {value}", block))
+    path = root / "sky130A" / MODELS
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return root
+
+
+def width_offset_text(tables):
+    text = text_of(tables, study()[1])
+    return text[text.index("The model's width offset"):text.index("Mid-finger gate resistance")]
+
+
+def test_width_offset_of_the_kit():
+    assert [finger_study.width_offsets(device) for device in finger_study.DEVICES] == [[0.026], [0.0], [0.0]]
+
+
+def test_width_offset_sentences():
+    text = width_offset_text(study()[0])
+    assert ("The nlvt cards narrow the capacitive width of each finger by 2 dwc (dwc = 26 nm), which at the fitted"
+            " c_w gives -1.04 fF against a schematic-level intercept of -1.20 fF.") in text
+    assert "The cards of plvt set dwc = 0, and their schematic-level intercepts are -1.20 fF." in text
+    assert "differ in dwc" not in text
+
+
+# nlowvt_model.40 holds 0.42 to 1 um, .32 1 to 3 um, .24 3 to 5 um and .8 7 um and up, all at L = 0.15 um
+@pytest.mark.parametrize("cards, offsets, sentence", [
+    (["nlowvt_model.8", "nlowvt_model.16", "nlowvt_model.24", "nlowvt_model.32"], [0.031],
+     "(dwc = 31 nm), which at the fitted c_w gives -1.24 fF"),
+    (["nlowvt_model.40"], [0.026], "(dwc = 26 nm), which at the fitted c_w gives -1.04 fF"),
+    (["nlowvt_model.24"], [0.026, 0.031], "Their bins in the sweep differ in dwc, from 26 to 31 nm, which at the"
+     " fitted c_w gives -1.24 to -1.04 fF"),
+    (["nlowvt_model.8"], [0.026, 0.031], "differ in dwc, from 26 to 31 nm"),
+])
+def test_a_changed_card_changes_the_width_offset(tmp_path, monkeypatch, cards, offsets, sentence):
+    monkeypatch.setenv("PDK_ROOT", str(kit_with(tmp_path, cards, "3.1e-8")))
+    assert finger_study.width_offsets("nlvt") == offsets
+    tables, _ = study()
+    tables["nlvt"]["dwc_um"] = finger_study.width_offsets("nlvt")
+    assert sentence in width_offset_text(tables)
+
+
+@pytest.mark.parametrize("value", ["{dwc_lvt}", "2.6e-8x"])
+def test_a_card_without_a_number_for_dwc_fails(tmp_path, monkeypatch, value):
+    monkeypatch.setenv("PDK_ROOT", str(kit_with(tmp_path, ["nlowvt_model.32"], value)))
+    with pytest.raises(ValueError, match=r"card nlowvt_model\.32 gives no number for dwc"):
+        finger_study.width_offsets("nlvt")
+
+
+def test_a_card_of_another_length_is_not_read(tmp_path, monkeypatch):
+    # nlowvt_model.1 holds 8 to 20.2 um of L, nlowvt_model.2 4 to 8 um
+    monkeypatch.setenv("PDK_ROOT", str(kit_with(tmp_path, ["nlowvt_model.1", "nlowvt_model.2"], "{dwc_lvt}")))
+    assert finger_study.width_offsets("nlvt") == [0.026]
+
+
+@pytest.mark.parametrize("wmin, message", [
+    ("1.5e-6", "no card of the kit's nlvt model holds L = 0.15 um and W = 1.2 um"),
+    ("2.5e-6", "cards nlowvt_model.24, nlowvt_model.32 of the kit's nlvt model all hold L = 0.15 um and W = 2.5 um"),
+])
+def test_a_width_in_no_bin_or_in_two_fails(tmp_path, monkeypatch, wmin, message):
+    card = "nlowvt_model.32" if wmin == "1.5e-6" else "nlowvt_model.24"
+    monkeypatch.setenv("PDK_ROOT", str(kit_with(tmp_path, [card], wmin, "wmin")))
+    with pytest.raises(ValueError, match=re.escape(message)):
+        finger_study.width_offsets("nlvt")

@@ -182,6 +182,7 @@ def netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xschem")
     run = subprocess.run([FOLDER / "netlist", folder], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
+    assert sorted(path.name for path in folder.iterdir()) == sorted(f"{cell}.spice" for cell in PORTS)
     return {cell: (folder / f"{cell}.spice").read_text() for cell in PORTS}
 
 
@@ -254,6 +255,35 @@ def test_a_missing_schematic_fails(tmp_path):
     assert run.returncode != 0
     assert run.stderr.splitlines() == [f"netlist: no schematic {copy / 'cim_rowdrv.sch'}"]
     assert not list((tmp_path / "out").glob("*.spice"))
+
+
+@pytest.mark.parametrize("broken", ["cim_bitcell", "cim_rowdrv", "cim_comparator"])
+def test_a_failed_run_leaves_no_netlist(netlists, tmp_path, broken):
+    out = tmp_path / "out"
+    out.mkdir()
+    for cell, text in netlists.items():
+        (out / f"{cell}.spice").write_text(text)
+    copy = tmp_path / "xschem"
+    shutil.copytree(FOLDER, copy)
+    (copy / f"{broken}.sch").write_text("v {xschem version=3.4.7 file_version=1.2}\n")
+
+    run = subprocess.run([copy / "netlist", out], capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert run.stderr.startswith("netlist: ") and len(run.stderr.splitlines()) == 1, run.stderr
+    assert broken in run.stderr
+    assert list(out.iterdir()) == []
+
+
+def test_a_failed_check_removes_the_earlier_netlists(netlists, tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    for cell, text in netlists.items():
+        (out / f"{cell}.spice").write_text(text)
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    run = subprocess.run([FOLDER / "netlist", out], env=environment, capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert run.stderr.splitlines() == ["netlist: PDK_ROOT is not set"]
+    assert list(out.iterdir()) == []
 
 
 def test_a_missing_xschem_fails(tmp_path):

@@ -1,16 +1,26 @@
 import math
+import os
 import re
 import struct
+import subprocess
+import sys
 import time
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from liens import method, simulate
+from liens import method, ngspice, simulate
 from liens.simulate import Port, SimulateError, Sweep
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
 SWEEP_LINE = "ac dec 20 1e+07 2e+12"
 GRID_POINTS = 107
+
+# the start-up lines of signoff's ngspice runs, as environment() in signoff's spice.py writes them
+SIGNOFF_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 DIVIDER = """* two-resistor divider
 V1 in 0 dc 0 ac 1
@@ -177,16 +187,124 @@ def test_folder_that_is_a_file_fails(tmp_path):
 
 
 def test_run_calls_ngspice_in_batch_mode_in_a_clean_folder(tmp_path):
-    ngspice = fake_ngspice(tmp_path, 'echo "$@" > arguments\necho "$OMP_NUM_THREADS" > threads')
+    ngspice = fake_ngspice(tmp_path, 'echo "$@" > arguments\necho "$OMP_NUM_THREADS" > threads\necho "$_STDBUF_O" > buffer')
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "gate_1.raw").write_text("left from an earlier run\n")
+    (folder / "ngspice.out").write_text("left from an earlier run\n")
     simulate.run("* deck\n.end\n", folder, ngspice=ngspice)
     assert not (folder / "gate_1.raw").exists()
+    assert (folder / "ngspice.out").read_text() == ""
     assert (folder / "arguments").read_text() == "-b deck.spice\n"
     assert (folder / "threads").read_text() == "1\n"
+    assert (folder / "buffer").read_text() == "L\n"
     assert (folder / "deck.spice").read_text() == "* deck\n.end\n"
-    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert lines == SIGNOFF_SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+
+
+def test_a_folder_under_a_file_fails(tmp_path):
+    (tmp_path / "file").write_text("not a folder\n")
+    with pytest.raises(SimulateError, match="the simulation folder .*file/run cannot be made"):
+        simulate.run("* deck\n.end\n", tmp_path / "file" / "run", ngspice=fake_ngspice(tmp_path, "exit 0"))
+
+
+@pytest.mark.parametrize("line", ["Fatal: Pclm = -0.1 is not positive", "simulation(s) aborted"])
+def test_ngspice_that_reports_a_fatal_line_fails(tmp_path, line):
+    ngspice = fake_ngspice(tmp_path, f"echo '{line}'\nexit 0")
+    with pytest.raises(SimulateError, match="ngspice reported"):
+        simulate.run("* deck\n.end\n", tmp_path / "run", ngspice=ngspice)
+
+
+# signoff's settings
+
+def kit_section(name):
+    """The cards of a section of the kit's model library with whole paths, as signoff writes them.
+
+    ngspice takes about 5 s over a .lib of the whole library, and a fraction of a second over these.
+    """
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    found = re.search(rf"(?ms)^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text())
+    assert found, f"no section {name} in {library}"
+    lines = []
+    for line in found[1].splitlines():
+        words = line.split()
+        assert words[:1] != [".lib"], line
+        if words[:1] == [".include"]:
+            lines.append(f'.include "{library.parent / words[1].strip(chr(34) + chr(39))}"')
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def printed(log):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+
+
+def typical_corner():
+    corners = tomllib.loads((ROOT / "signoff/cim_column.limits.toml").read_text())["corner"]
+    return next(corner for corner in corners if corner["name"] == "tt")
+
+
+def mismatch_deck(seed, corner):
+    """The bench deck of tests/cases/mismatch.toml with the header that signoff gives it for one sample."""
+    lines = (CASES / "mismatch.spice").read_text().splitlines()
+    header = [*kit_section(corner["process"] + "_mm"), f".option seed={seed}", f".temp {corner['temp']}",
+              f".param vdd={corner['vdd']}", f'.include "{CASES / "mismatch_pair.spice"}"']
+    return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
+
+
+def spread(values):
+    """Values as signoff sim sums them up: one value, or the least and the greatest."""
+    return f"{min(values):.5g}..{max(values):.5g}" if len(set(values)) > 1 else f"{values[0]:.5g}"
+
+
+def test_a_seed_draws_the_mismatch_of_signoff_sim(tmp_path):
+    # signoff sim draws two samples at least, with the seeds 1 and 2
+    done = subprocess.run(["signoff", "sim", "tests/cases/mismatch.toml", "draw", "--corner", "tt", "--samples", "2",
+                           "-j", "1", "--out", str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = [line for line in done.stdout.splitlines() if line.startswith("draw tt mismatch: ")]
+    assert len(lines) == 1, done.stdout
+    signoff = dict(re.fullmatch(r"(\w+)=([-+\d.e]+(?:\.\.[-+\d.e]+)?)(?:\(sigma \S+\))?", word).groups()
+                   for word in lines[0].split(": ", 1)[1].split(", "))
+
+    corner = typical_corner()
+    drawn = [printed(simulate.run(mismatch_deck(seed, corner), tmp_path / f"seed{seed}")) for seed in (1, 2)]
+    assert sorted(signoff) == sorted(drawn[0]) == ["id_a_ua", "id_b_ua"]
+    assert {name: spread([sample[name] for sample in drawn]) for name in signoff} == signoff
+
+    # liens.simulate's former start-up file draws the second device of the pair otherwise
+    old = tmp_path / "former"
+    old.mkdir()
+    (old / ".spiceinit").write_text("set num_threads=1\n")
+    (old / "deck.spice").write_text(mismatch_deck(1, corner))
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=old, capture_output=True, text=True, timeout=120)
+    former = printed(done.stdout)
+    assert former["id_a_ua"] == approx(drawn[0]["id_a_ua"], rel=1e-6)
+    assert abs(former["id_b_ua"] / drawn[0]["id_b_ua"] - 1) > 0.01
+
+
+def test_a_multi_finger_device_is_binned_by_its_finger_width(tmp_path):
+    corner = typical_corner()
+    deck = "\n".join([
+        "two fingers of 0.5 um against two devices of 0.5 um",
+        *kit_section(corner["process"]),
+        f".temp {corner['temp']}",
+        f"vgate g 0 {corner['vdd']}",
+        f"vdrain_fingers df 0 {corner['vdd']}",
+        f"vdrain_devices dd 0 {corner['vdd']}",
+        "xfingers df g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=2",
+        "xdevice_a dd g 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1",
+        "xdevice_b dd g 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1",
+        ".control", "op",
+        "let id_fingers_ua = -i(vdrain_fingers)*1e6",
+        "let id_devices_ua = -i(vdrain_devices)*1e6",
+        "print id_fingers_ua id_devices_ua",
+        ".endc", ".end", ""])
+    figures = printed(simulate.run(deck, tmp_path))
+    assert figures["id_fingers_ua"] == approx(figures["id_devices_ua"], rel=1e-6)
 
 
 # read_raw
@@ -325,8 +443,41 @@ def test_kit_header_needs_the_model_library(monkeypatch, tmp_path):
 
 def test_kit_header_lines():
     lines = simulate.kit_header("ss", -40, {"vdd": 1.62})
-    assert re.fullmatch(r'\.lib ".*/sky130A/libs\.tech/combined/sky130\.lib\.spice" ss', lines[0])
-    assert lines[1:] == [".temp -40", ".param vdd=1.62"]
+    assert lines[0] == "* models of the kit at ss"
+    assert not [line for line in lines if line.lower().startswith(".lib")]
+    assert any(re.fullmatch(r'\.include ".*/sky130A/libs\.tech/combined/corners/ss\.spice"', line) for line in lines)
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert lines[-2:] == [".temp -40", ".param vdd=1.62"]
+
+
+def test_library_section_writes_out_the_kit_section():
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = ngspice.library_section(library, "ff_mm")
+    assert ".param MC_MM_SWITCH=1" in lines
+    included = [line.split('"')[1] for line in lines if line.startswith(".include")]
+    assert included and all(Path(path).is_file() for path in included)
+    assert any(path.endswith("corners/ff.spice") for path in included)
+
+
+def test_library_section_refuses_a_missing_section(tmp_path):
+    library = tmp_path / "models.lib.spice"
+    library.write_text(".lib tt\n.param a=1\n.endl tt\n")
+    assert ngspice.library_section(library, "tt") == [".param a=1"]
+    with pytest.raises(ngspice.NgspiceError, match="has no section ss"):
+        ngspice.library_section(library, "ss")
+    with pytest.raises(ngspice.NgspiceError, match="cannot be read"):
+        ngspice.library_section(tmp_path / "absent.spice", "tt")
+
+
+def test_kit_header_gives_the_same_operating_point_as_the_library_call(tmp_path):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    body = ["XM d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15", "VD d 0 1.2", "VG g 0 1.2",
+            ".control", "op", "print i(vd)", ".endc", ".end"]
+    currents = []
+    for name, header in (("section", simulate.kit_header("ss", -40)), ("library", [f'.lib "{library}" ss', ".temp -40"])):
+        log = simulate.run("\n".join(["* operating point", *header, *body]) + "\n", tmp_path / name)
+        currents.append(float(re.search(r"(?m)^i\(vd\) = (\S+)$", log).group(1)))
+    assert currents[0] == currents[1] < 0
 
 
 # gate resistors
@@ -381,3 +532,27 @@ def test_netlist_without_gate_resistor_fails():
 def test_netlist_without_the_subcircuit_fails():
     with pytest.raises(SimulateError, match="the netlist has no subcircuit liens_nlvt"):
         simulate.short_gate_resistors(EXTRACTED, "liens_nlvt", ["G"])
+
+
+def test_runner_command_runs_a_deck_and_prints_a_section(tmp_path):
+    deck = tmp_path / "op.spice"
+    section = subprocess.run([sys.executable, "-m", "liens.ngspice", "library", "tt"], capture_output=True, text=True,
+                             timeout=60)
+    assert section.returncode == 0 and ".param MC_MM_SWITCH=0" in section.stdout.splitlines()
+    deck.write_text("\n".join(["* operating point", section.stdout, "XM d g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                               "VD d 0 1.2", "VG g 0 1.2", ".control", "op", "print i(vd)", ".endc", ".end"]) + "\n")
+    done = subprocess.run([sys.executable, "-m", "liens.ngspice", "run", str(deck)], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"(?m)^i\(vd\) = -\S+$", done.stdout)
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["run", "absent.spice"], "no deck absent.spice"),
+    (["library", "nosection"], "has no section nosection"),
+])
+def test_runner_command_refuses_what_it_cannot_run(tmp_path, arguments, message):
+    done = subprocess.run([sys.executable, "-m", "liens.ngspice", *arguments], capture_output=True, text=True,
+                          timeout=60, cwd=tmp_path)
+    assert done.returncode == 1 and message in done.stderr and not done.stdout

@@ -107,3 +107,14 @@ def test_layout_generator_writes_the_ringless_structures(tmp_path):
         layout = kdb.Layout()
         layout.read(str(tmp_path / f"{name}.gds"))
         assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+@pytest.mark.parametrize("out", ["", " "])
+def test_layout_generator_refuses_an_empty_out(tmp_path, out):
+    run = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "liens_sweep.py"), "--out", out, "nnvt"],
+        cwd=tmp_path, capture_output=True, text=True, timeout=300,
+    )
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == ["liens_sweep.py: error: --out names no folder"]
+    assert list(tmp_path.iterdir()) == []

@@ -1,16 +1,18 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from liens import cli, extract, primitives, study
+from liens import cli, extract, primitives, simulate, study
 
 import handcalc
 
 ROOT = Path(__file__).resolve().parent.parent
+MODELS = "libs.tech/combined/continuous/models_fet.spice"
 
 
 def test_study_refuses_an_unknown_device(capsys, tmp_path):
@@ -43,22 +45,110 @@ def test_study_refuses_a_device_named_twice(capsys, tmp_path):
         study.run_extraction(["plvt", "plvt"], tmp_path / "extract", 1)
 
 
-def test_failed_study_leaves_no_table(capsys, tmp_path, monkeypatch):
-    out = tmp_path / "out"
-    out.mkdir()
+def earlier_results(out):
+    """Fill an output folder with the tables and run folders of a made-up earlier run."""
+    out.mkdir(parents=True, exist_ok=True)
     for name in cli.RESULTS:
         (out / name).write_text("from an earlier run\n")
     (out / "extract" / "nlvt" / "w99").mkdir(parents=True)
 
-    # every worker inherits a kit root without a magicrc, so every point fails in extraction
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+
+def kept(out):
+    return (all((out / name).read_text() == "from an earlier run\n" for name in cli.RESULTS)
+            and (out / "extract" / "nlvt" / "w99").is_dir())
+
+
+def test_failed_study_leaves_no_table(capsys, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    earlier_results(out)
+
+    # a magic that exits 1 passes the checks at the start and fails every point
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "magic").write_text("#!/bin/sh\nexit 1\n")
+    (tools / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     assert cli.main(["study", "nlvt", "--jobs", "2", "--out", str(out)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1
     assert error[0].startswith("liens study: nlvt at unit width ")
-    assert "magicrc is missing" in error[0]
+    assert "magic exited 1" in error[0]
     assert not any((out / name).exists() for name in cli.RESULTS)
     assert not (out / "extract" / "nlvt" / "w99").exists()
+
+
+def kit_tree(root, models=None, leave_out=()):
+    """A kit under root whose files link to the real kit's, with models_fet.spice replaced by models."""
+    real = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    for relative in ("libs.tech/magic/sky130A.magicrc", "libs.tech/magic/sky130A.tech",
+                     "libs.tech/combined/sky130.lib.spice", MODELS):
+        if relative in leave_out:
+            continue
+        path = root / "sky130A" / relative
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if models is not None and relative == MODELS:
+            path.write_text(models)
+        else:
+            path.symlink_to(real / relative)
+    return root
+
+
+@pytest.mark.parametrize("kit, message", [
+    (None, "PDK_ROOT is not set"),
+    ("nokit", "the kit's magicrc is missing: "),
+    ("no_tech", "the kit's Magic technology file is missing: "),
+    ("no_library", "the kit's model library is missing: "),
+    ("no_models", "the kit's model file is missing: "),
+    ("garbled_card", "card nlowvt_model.32 gives no number for dwc"),
+])
+def test_study_without_its_kit_keeps_the_earlier_results(capsys, tmp_path, monkeypatch, kit, message):
+    out = tmp_path / "out"
+    earlier_results(out)
+    if kit is None:
+        monkeypatch.delenv("PDK_ROOT")
+    elif kit == "nokit":
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    else:
+        missing = {"no_tech": "libs.tech/magic/sky130A.tech", "no_library": "libs.tech/combined/sky130.lib.spice",
+                   "no_models": MODELS}.get(kit, "")
+        models = None
+        if kit == "garbled_card":
+            models = (Path(os.environ["PDK_ROOT"]) / "sky130A" / MODELS).read_text()
+            card = re.search(r"^\.model nlowvt_model\.32 .*?(?=^\.model)", models, re.M | re.S).group(0)
+            models = models.replace(card, re.sub(r"\bdwc = \S+", "dwc = {dwc_lvt}", card))
+        monkeypatch.setenv("PDK_ROOT", str(kit_tree(tmp_path / kit, models, {missing})))
+    assert cli.main(["study", "nlvt", "--jobs", "1", "--out", str(out)]) == 2
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith("liens study: ") and message in error[0], error
+    assert kept(out)
+
+
+def test_study_without_magic_keeps_the_earlier_results(capsys, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    earlier_results(out)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert cli.main(["study", "nlvt", "--jobs", "1", "--out", str(out)]) == 2
+    assert capsys.readouterr().err == "liens study: magic is not on PATH; the study runs it\n"
+    assert kept(out)
+
+
+@pytest.mark.parametrize("option", ["--doc", "--out"])
+@pytest.mark.parametrize("under", [False, True])
+def test_study_with_a_folder_that_is_a_file_keeps_the_earlier_results(capsys, tmp_path, option, under):
+    out = tmp_path / "out"
+    earlier_results(out)
+    taken = tmp_path / "taken"
+    taken.write_text("not a folder\n")
+    target = taken / "doc" if under else taken
+    folders = {"--out": str(out), "--doc": str(tmp_path / "doc"), option: str(target)}
+    assert cli.main(["study", "nlvt", "--jobs", "1", "--out", folders["--out"], "--doc", folders["--doc"]]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert (f"lies under the file {taken}" if under else "is a file, not a folder") in error
+    assert str(target) in error
+    assert taken.read_text() == "not a folder\n"
+    assert kept(out)
+    assert not (tmp_path / "doc").exists()
 
 
 UNEQUAL = """\
@@ -109,11 +199,26 @@ def test_row_gate_wiring_against_hand_calculation(row_at_1p2):
     assert row_at_1p2["gate_to_body_ff"] < row_at_1p2["gate_wiring_ff"]
 
 
+# the columns of extraction.txt as README.md names them, with the row key and decimals of each
+COLUMNS = [("device", "device", None), ("W um", "unit_width_um", 2), ("L um", "l_um", 2), ("Nf", "fingers", 0),
+           ("Rg ohm", "rg_ohm", 2), ("Cwire fF", "gate_wiring_ff", 3), ("Cwire B fF", "gate_to_body_ff", 3),
+           ("Cwire rc fF", "gate_wiring_rc_ff", 3)]
+
+
 def test_table_names_every_column(row_at_1p2):
     head, line = study.table([row_at_1p2]).splitlines()
-    assert head.split()[:5] == ["device", "W", "um", "L", "um"]
-    assert len(line.split()) == 8
-    json.dumps(row_at_1p2)
+    assert re.split(r"\s{2,}", head.strip()) == [name for name, _, _ in COLUMNS]
+    cells = line.split()
+    assert len(cells) == len(COLUMNS)
+    for cell, (name, key, decimals) in zip(cells, COLUMNS):
+        if decimals is None:
+            assert cell == row_at_1p2[key], name
+        else:
+            assert float(cell) == pytest.approx(row_at_1p2[key], abs=0.51 * 10**-decimals), name
+
+    # the row goes into extraction.json as it is
+    assert set(row_at_1p2) == {key for _, key, _ in COLUMNS} | {"cell"}
+    assert json.loads(json.dumps(row_at_1p2)) == row_at_1p2
 
 
 def run_script(*args):
@@ -152,3 +257,26 @@ def test_bench_on_a_garbled_netlist_fails(capsys, monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert cli.main(["bench", "nlvt"]) == 1
     assert "unparsed line" in capsys.readouterr().err
+
+
+def run_bench(monkeypatch, tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(simulate.kit_header("tt", 27, study.BIAS)) + "\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return cli.main(["bench", "nlvt"])
+
+
+def test_bench_refuses_the_schematic_structure(capsys, monkeypatch, tmp_path):
+    netlist = ROOT / "structures" / "liens_sweep_nlvt.spice"
+    assert run_bench(monkeypatch, tmp_path, netlist) == 1
+    assert capsys.readouterr().err == (f"liens bench nlvt: liens_sweep_nlvt in {netlist} has no extracted wiring"
+                                       " capacitance on any gate port; the fT row judges the extracted structure\n")
+    assert not (tmp_path / "liens_nlvt").exists()
+
+
+def test_bench_on_another_structure_names_the_missing_subcircuit(capsys, monkeypatch, tmp_path):
+    assert run_bench(monkeypatch, tmp_path, ROOT / "structures" / "liens_sweep_plvt.spice") == 1
+    assert capsys.readouterr().err == ("liens bench nlvt: the extracted netlist has no subcircuit liens_sweep_nlvt;"
+                                       " it holds liens_sweep_plvt\n")

@@ -1,9 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+# signoff starts this script with the project's Python, which need not have liens installed
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from liens import ngspice  # noqa: E402
 
 CELL = "cim_bitcell"
 INNER = "rn"
@@ -46,7 +49,6 @@ print c_rwl_ff c_rn_ff
 """
 
 FIGURES = ("c_rwl_ff", "c_rn_ff", "rn_level_mv")
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small|no such vector")
 
 
 def with_inner_ports(text, cell, inners):
@@ -94,29 +96,44 @@ def number(log, name):
     return value if math.isfinite(value) else None
 
 
+def signoff_inputs(bench, cell, inners):
+    """The run folder, the header, the cell's netlist and its copy with the inner nets as ports.
+
+    Whatever signoff has not handed over, or a netlist without the cell, ends the bench with one line.
+    """
+    missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{bench}: {', '.join(missing)} not set; the bench runs under signoff")
+    folder, header, netlist = (Path(os.environ[name]) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    for path, name in ((header, "SIGNOFF_HEADER"), (netlist, "SIGNOFF_NETLIST")):
+        if not path.is_file():
+            sys.exit(f"{bench}: {name} {path} is not a file")
+    if not folder.is_dir():
+        sys.exit(f"{bench}: SIGNOFF_DIR {folder} is not a folder")
+    try:
+        copy = with_inner_ports(netlist.read_text(), cell, inners)
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        sys.exit(f"{bench}: SIGNOFF_NETLIST {netlist}: {getattr(error, 'strerror', None) or error}")
+    return folder, header, netlist, copy
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder, header, netlist, copy_text = signoff_inputs("benches/cells/load.py", CELL, [INNER])
     copy = folder / f"{CELL}_{INNER}.spice"
-    copy.write_text(with_inner_ports(netlist.read_text(), CELL, [INNER]))
-
-    deck = folder / "load.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, copy=copy, cell=CELL,
-                                inner=INNER, frequency=f"{FREQUENCY_HZ:g}"))
-    report(deck, FIGURES)
+    copy.write_text(copy_text)
+    text = DECK.format(header=header, netlist=netlist, copy=copy, cell=CELL, inner=INNER, frequency=f"{FREQUENCY_HZ:g}")
+    report("benches/cells/load.py", folder / "load.sp", text, FIGURES)
 
 
-def report(deck, names):
-    """Run a deck in ngspice in its own folder and print the named figures; exit with a message when it fails."""
-    log_path = deck.with_suffix(".log")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
-    if done.returncode or ERRORS.search(log):
-        sys.exit(f"ngspice failed on {deck}; see {log_path}")
+def report(bench, deck, text, names):
+    """Run a deck with the liens runner and print the named figures; exit with one line when it fails."""
+    try:
+        log = ngspice.run(text, deck.parent, deck=deck.name, log=deck.with_suffix(".log").name)
+    except ngspice.NgspiceError as error:
+        sys.exit(f"{bench}: {error}")
     values = {name: number(log, name) for name in names}
     if missing := [name for name, value in values.items() if value is None]:
-        sys.exit(f"ngspice printed no number for {', '.join(missing)}; see {log_path}")
+        sys.exit(f"{bench}: ngspice printed no number for {', '.join(missing)}; see {deck.with_suffix('.log')}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

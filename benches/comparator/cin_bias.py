@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells"))
-from load import report, with_inner_ports  # noqa: E402
+from load import report, signoff_inputs  # noqa: E402
 
 CELL = "cim_comparator"
 INNER = ["tail", "xp", "xn"]
@@ -51,16 +50,13 @@ destroy all"""
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder, header, netlist, copy_text = signoff_inputs("benches/comparator/cin_bias.py", CELL, INNER)
     copy = folder / f"{CELL}_inner.spice"
-    copy.write_text(with_inner_ports(netlist.read_text(), CELL, INNER))
+    copy.write_text(copy_text)
     runs = "\n".join(RUN.format(level=level, tail=round(level - VGS, 4), drain=round(level - VGS + VDS, 4),
                                 frequency=f"{FREQUENCY_HZ:g}", suffix=suffix) for suffix, level in LEVELS.items())
-    deck = folder / "cin_bias.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, copy=copy,
-                                name="_".join([CELL, *INNER]), runs=runs))
-    report(deck, [f"cin_bias{suffix}_ff" for suffix in LEVELS])
+    text = DECK.format(header=header, netlist=netlist, copy=copy, name="_".join([CELL, *INNER]), runs=runs)
+    report("benches/comparator/cin_bias.py", folder / "cin_bias.sp", text, [f"cin_bias{suffix}_ff" for suffix in LEVELS])
 
 
 if __name__ == "__main__":

@@ -17,14 +17,13 @@ esac
 run=$here/../../build/review/${deck}_$corner
 mkdir -p "$run"
 cp "$here/$deck.spice" "$here/read_stack.spice" "$run/"
-cat > "$run/corner.spice" <<END
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $section
+python=$here/../../build/venv/bin/python
+"$python" -m liens.ngspice library "$section" > "$run/corner.spice"
+cat >> "$run/corner.spice" <<END
 .temp $temperature
 .option seed=1
 .param vdd=$vdd teval=$teval
 END
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$run/.spiceinit"
 
-cd "$run"
-OMP_NUM_THREADS=1 ngspice -b "$deck.spice" > "$deck.log" 2>&1
-grep -E '^[a-z0-9_]+ += ' "$deck.log"
+# liens.ngspice writes signoff's start-up file beside the deck and keeps the log in $deck.log
+"$python" -m liens.ngspice run "$run/$deck.spice" | grep -E '^[a-z0-9_]+ += '

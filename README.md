@@ -32,13 +32,13 @@ On a clean clone of f8ffc7d with an empty HOME, `.ci/run` took 754 s of wall tim
 | option | meaning | default |
 |---|---|---|
 | `DEVICE ...` | the devices to run, each named once, from nlvt, plvt and nnvt | all three |
-| `--out FOLDER` | the output folder; it must not be a file | `build/study` |
+| `--out FOLDER` | the output folder; neither it nor a folder above it may be a file | `build/study` |
 | `--jobs N` | worker processes, at least 1 | one a core that the process may use |
-| `--doc FOLDER` | where `finger_study.rst` and its figures are written | none written |
+| `--doc FOLDER` | where `finger_study.rst` and its figures are written; neither it nor a folder above it may be a file | none written |
 
-Each point is drawn and extracted in its own run folder, `FOLDER/extract/DEVICE/wWIDTH`, once with resistance and once without. Each device then takes one ngspice process at tt in `FOLDER/sim/DEVICE`, which holds all its points in three forms side by side: the netlist without resistance, the netlist with resistance, and the same with its gate resistors shorted. A second process per device, in `FOLDER/sim/DEVICE_schematic`, runs the committed schematic of the test structure. The study writes `DEVICE.json` for each device, `timing.json` with the wall time of the extracted and the schematic-level parts, and the extraction table.
+Each point is drawn and extracted in its own run folder, `FOLDER/extract/DEVICE/wWIDTH`, once with resistance and once without. Each device then takes one ngspice process at tt in `FOLDER/sim/DEVICE`, which holds all its points in three forms side by side: the netlist without resistance, the netlist with resistance, and the same with its gate resistors shorted. A second process per device, in `FOLDER/sim/DEVICE_schematic`, runs the committed schematic of the test structure. The study writes `DEVICE.json` for each device, which records the bin edges and the dwc of the kit's cards that hold the study's L and unit widths, `timing.json` with the wall time of the extracted and the schematic-level parts, and the extraction table.
 
-A run first removes the tables and run folders of an earlier run in the same output folder. If a point or a simulation fails, the run stops with one line that names the device, and the unit width where there is one, and gives the error. It then exits 1 and writes no table.
+A run first checks that magic and ngspice are on PATH, that the kit under `$PDK_ROOT` holds the magicrc, Magic's technology file, the model library and the model cards that give each device's bins and dwc, and that the output and document folders can be written. It refuses with exit status 2 and one line before anything is removed. It then removes the tables and run folders of an earlier run in the same output folder. If a point or a simulation fails, the run stops with one line that names the device, and the unit width where there is one, and gives the error. It then exits 1 and writes no table.
 
 The table `extraction.txt` has a row a point.
 
@@ -52,7 +52,7 @@ The table `extraction.txt` has a row a point.
 
 ## Method
 
-`liens.simulate` writes one deck per sweep. Every device of the sweep has its own gate feed, drain source and AC current source, and the `.control` block switches the AC sources with `alter`, so the kit's models load once per process. The analyses are AC on the gate with the drain AC-grounded, AC on the drain with the gate AC-grounded, and the H21 run, in which an AC current source drives the gate, a 1 GOhm resistor from the bias source sets its DC level and a DC source holds the drain. The sweep runs from 10 MHz to 2 THz at 20 points a decade. Devices that share only the common source and body node are driven together, three AC runs in all. The devices of one test structure share a body ring in an extraction with resistance, so they are driven one at a time there. ngspice runs in batch mode on one thread in a folder of its own, and spicelib reads the raw files. A missing ngspice, a non-zero exit, an error line in the log, a time-out and a raw file that is missing, unreadable or short are errors.
+`liens.simulate` writes one deck per sweep. Every device of the sweep has its own gate feed, drain source and AC current source, and the `.control` block switches the AC sources with `alter`, so the kit's models load once per process. The analyses are AC on the gate with the drain AC-grounded, AC on the drain with the gate AC-grounded, and the H21 run, in which an AC current source drives the gate, a 1 GOhm resistor from the bias source sets its DC level and a DC source holds the drain. The sweep runs from 10 MHz to 2 THz at 20 points a decade. Devices that share only the common source and body node are driven together, three AC runs in all. The devices of one test structure share a body ring in an extraction with resistance, so they are driven one at a time there. ngspice runs in batch mode on one thread in a folder of its own, and spicelib reads the raw files. Every ngspice run outside signoff goes through `liens/ngspice.py`, which writes signoff's start-up file (ngbehavior=hsa, ng_nomodcheck, norefvalue, numdgt=10, one thread) and runs ngspice under `stdbuf -oL`, so that a seed draws the same mismatch as in `signoff sim` and a multi-finger device is binned by its finger width. A missing ngspice, a non-zero exit, an error line in the log, a time-out and a raw file that is missing, unreadable or short are errors.
 
 `liens.method` follows the architecture's Method table, with one departure in where Rg comes from.
 
@@ -71,13 +71,15 @@ The intercept is not used for Rg because the gate strap and poly bar wiring lies
 
 ## Sign-off of the test structures
 
-`signoff/liens_devices.toml` lists the three test structures and three command benches, nlvt, plvt and nnvt. Each runs `python -m liens bench DEVICE`, which characterises the structure that signoff hands over in `$SIGNOFF_NETLIST` at the corner of `$SIGNOFF_HEADER` and prints `ft_err_pct`, the largest magnitude of the difference between the model fT and fT_H21 over the 11 unit widths, with the width where it occurs and Cp. The structures are extracted with capacitance only (`parasitics = "c"`). Magic's resistive extraction overstates the gate capacitance by a width-dependent amount (Known misses), which makes the Cgg fit of the model noisy, and its tens of ohm of gate resistance fall outside what a single series Rg describes near fT. The resistive forms are characterised in the finger study instead.
+`signoff/liens_devices.toml` lists the three test structures and three command benches, nlvt, plvt and nnvt. Each runs `python -m liens bench DEVICE`, which characterises the structure that signoff hands over in `$SIGNOFF_NETLIST` at the corner of `$SIGNOFF_HEADER` and prints `ft_err_pct`, the largest magnitude of the difference between the model fT and fT_H21 over the 11 unit widths, with the width where it occurs and Cp. The structures are extracted with capacitance only (`parasitics = "c"`). The bench refuses, with exit status 1 and one line, a netlist that lacks the structure's subcircuit or carries no extracted wiring capacitance on a gate port, such as the committed schematic of the structure. Magic's resistive extraction overstates the gate capacitance by a width-dependent amount (Known misses), which makes the Cgg fit of the model noisy, and its tens of ohm of gate resistance fall outside what a single series Rg describes near fT. The resistive forms are characterised in the finger study instead.
 
 The fault `drop_cp` (`tests/faults/drop_cp.patch`) is a deliberate test bug that drops Cp from the model's Cgg. Its `[[fault]]` entry expects the row ft_nlvt to fail. On the structure extracted without resistance, the honest error at 1.2 um was 0.47 to 0.85 % and the fault's 9.7 to 9.8 % at tt, ss_hot and ff_cold, from `signoff sim signoff/liens_devices.toml nlvt --corner CORNER` on this stage's tree.
 
 ## Sizing
 
-`python -m liens size DEVICE --l L --width W --bias VGS,VDS [--objective ft|fmax|cin|gm_per_cin]` draws, extracts and simulates every legal fingering of a device at its own L and bias, prints a row for each with the pick marked, and keeps the result in `build/size`. `sizing/README.rst` describes the candidates, the figures, the objectives and the cache, with a worked example at the read stack's lower device and one at the comparator's input pair. A request outside what can be characterised is refused with exit status 2 and writes nothing: an unknown device, objective or kit, an L outside the model's bins, a width that no finger count reaches, a bias of the wrong sign for the device or over the rating in its model's name.
+`python -m liens size DEVICE --l L --width W --bias VGS,VDS [--objective ft|fmax|cin|gm_per_cin]` draws, extracts and simulates every legal fingering of a device at its own L and bias, prints a row for each with the pick marked, and keeps the result in `build/size`. `sizing/README.rst` describes the candidates, the figures, the objectives and the cache, with a worked example at the read stack's lower device and one at the comparator's input pair. A request outside what can be characterised is refused with exit status 2 and writes nothing: an unknown device, objective or kit, an L outside the model's bins, a width that no finger count reaches, a bias of the wrong sign for the device or over the rating in its model's name. A request wider than 160 um is refused too, and no fingering of more than 64 fingers is drawn.
+
+gm, fT and gm/Cgg come from the extraction with resistance, so the source and drain resistance of the drawn fingers reaches them, while Cgg and Cdg come from the extraction without resistance, for the reason that Known misses gives. The table prints both forms of gm and fT and the extracted source resistance. The cache key covers the LIENS sources that characterisation loads, the kit's model library at tt with every file that it reads, and Magic's magicrc and technology file. An interrupt or SIGTERM ends every Magic and ngspice that the run started and leaves no cache entry, and the command then exits 130 or 143.
 
 ## The column's cells
 
@@ -91,13 +93,13 @@ The fault `drop_cp` (`tests/faults/drop_cp.patch`) is a deliberate test bug that
 | cim_tile16 | `xschem/cim_tile16.sch`, typed by `xschem/cim_tile16.py` | `layout/cim_cells.py` | sixteen rows of a row driver and a bitcell |
 | cim_comparator | `xschem/cim_comparator.sch` | `layout/cim_cells.py` | StrongARM latch and NAND set-reset latch; DOUT = 1 when INP (RBL) is below INN (RBLR) |
 
-`make schematics` runs `xschem/netlist build/xschem`, which netlists each schematic with xschem in batch and the kit's xschemrc and checks each subcircuit's ports. `make gds` writes the cells' GDS into `build/gds` beside the test structures, and `python layout/cim_cells.py --out FOLDER [CELL ...]` writes some of them. Every device is a ringless primitive of one 0.42 um finger. The cells share one vertical plan of rails, rows and channel tracks, so that a row driver abuts a bitcell or a reference cell, and flipped rows share their rails.
+`make schematics` runs `xschem/netlist build/xschem`, which netlists each schematic with xschem in batch and the kit's xschemrc and checks each subcircuit's ports. It first removes the netlists of an earlier run from its folder, writes the new set in a temporary folder inside it, and moves the set in only when every cell has passed, so a failed run leaves no netlist of the set behind. `make gds` writes the cells' GDS into `build/gds` beside the test structures, and `python layout/cim_cells.py --out FOLDER [CELL ...]` writes some of them. Both generators refuse an empty or blank `--out` with exit status 2 and write nothing. Every device is a ringless primitive of one 0.42 um finger. The cells share one vertical plan of rails, rows and channel tracks, so that a row driver abuts a bitcell or a reference cell, and flipped rows share their rails.
 
-`signoff/cim_column.toml` lists the five cells. drc, lvs and pex pass for all of them, the comparator's offset rows are met, and the other spec rows of the column stay in `signoff/pending` until the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures.
+`signoff/cim_column.toml` lists the five cells. drc, lvs and pex pass for all of them, the comparator's offset rows are met, and the other spec rows of the column stay in `signoff/pending` until the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures. It runs `signoff validate` on its configuration and checks that the configuration holds its benches before it starts any run.
 
-The comparator cim_comparator (`xschem/cim_comparator.sch`, `layout/cim_cells.py`) is a StrongARM latch with an NMOS input pair of W L = 16 um^2 a device, drawn as a common centroid with dummies, and a NAND set-reset latch that holds DOUT. `doc/comparator.rst` gives its sizing by simulation, its layout, its offset, decision time, input capacitance and energy after extraction, and the decision-margin budget of S3. The rows offset_sigma, offset_sigma_hi and offset_sigma_lo run `benches/offset.spice` on the extracted cell over 40 mismatch samples at tt in `signoff run signoff/cim_column.toml`, and are met. The other benches of `benches/comparator/` have no rows and run with `signoff sim`.
+The comparator cim_comparator (`xschem/cim_comparator.sch`, `layout/cim_cells.py`) is a StrongARM latch with an NMOS input pair of W L = 16 um^2 a device, drawn as a common centroid with dummies, and a NAND set-reset latch that holds DOUT. `doc/comparator.rst` gives its sizing by simulation, its layout, its offset, decision time, input capacitance and energy after extraction, and the decision-margin budget of S3. The rows offset_sigma, offset_sigma_hi and offset_sigma_lo run `benches/offset.spice` on the extracted cell over 40 mismatch samples at tt in `signoff run signoff/cim_column.toml`, and are met. The other benches of `benches/comparator/` have no rows and run with `signoff sim`. `benches/comparator/run` runs one of these decks outside signoff, or as a command bench with `--signoff`. It refuses a missing deck or netlist, a run folder that is a file, a supply that is not above 0 V or is over the least rating in the names of the kit devices that the deck and its cells use, and a kit path with a space, which ngspice cannot read in a `.lib` line.
 
-`sizing/cim_column.toml` records every device of the four cells, with its `liens size` pick and predicted figures or the rule that fixes it. `make sizing` rewrites it with `sizing/cim_column.py`. `tests/test_cellsizes.py` holds the xschem netlists and the generator's devices to it.
+`sizing/cim_column.toml` records every device of the four cells, with its `liens size` pick and predicted figures or the rule that fixes it. `make sizing` rewrites it with `sizing/cim_column.py`, which sizes the requests one after another, and `sizing/cim_column.py --out FILE` writes elsewhere than the committed file. `tests/test_cellsizes.py` holds the xschem netlists and the generator's devices to it. `liens/cellsizes.py` refuses an entry whose device is unknown or whose model is not that device's, and a pick whose request `liens size` would refuse, such as an unknown objective or a bias over the model's rating.
 
 ## Tools
 
@@ -112,6 +114,7 @@ The project also needs the sign-off command `signoff`, which judges DRC, LVS, ex
 | `liens/primitives.py` | the drawer, `draw(device, l, unit_width, fingers, gate)` |
 | `liens/tech/sky130.toml` | layer numbers and rule values of the drawer, each with the kit's rule name |
 | `liens/extract.py` | Magic extraction with gate resistance, and the netlist reader |
+| `liens/ngspice.py` | the ngspice runner with signoff's settings, and the rated supply in the kit's model names |
 | `liens/simulate.py`, `liens/method.py` | the ngspice two-port sweep and its reader, and the method |
 | `liens/structures.py`, `liens/study.py` | the test structures, and the study's parameter table and runs |
 | `liens/report.py` | writes `doc/finger_study.rst` and its figures from the study's tables |
@@ -175,7 +178,7 @@ A tap diffusion at or beyond `tap_edges` keeps the device's tap rule from its di
 
 ### Sizes
 
-The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them. The bins of each of these models fill their range without holes.
+The L and unit width of a request must lie inside the range that the bins of the device's model cover in the kit's `libs.tech/combined/continuous/models_fet.spice`, as `liens/tech/sky130.toml` records them, with the top edge of each range left out. The bins of each of these models fill their range without holes, but with ngbehavior=hsa, as the kit and signoff run ngspice, a size on the top edge falls in no bin and ngspice finds no model for it.
 
 | device | L range, um | unit width range, um |
 |---|---|---|
@@ -185,16 +188,16 @@ The L and unit width of a request must lie inside the range that the bins of the
 | nsvt | 0.15 to 20.2 | 0.42 to 1010 |
 | psvt | 0.15 to 20.2 | 0.42 to 1010 |
 
-Inside these ranges, the kit's cards of three models give a negative pclm in a few windows of L and unit width at one process corner or more, and ngspice stops on its parameter check there. The drawer refuses every size in such a window. `liens/tech/sky130.toml` records each window with the corner that the tests run and a size that fails there. The windows were found by operating points at every bin corner at tt, ss, ff, sf and fs, bounded by halving along the bin edges and rounded outwards. Every other size in the ranges simulates at those five corners, which the tests confirm at the corners of each range and just outside each window.
+Inside these ranges, the kit's cards of three models give a negative pclm in a few windows of L and unit width at one process corner or more. ngspice stops on its parameter check there, unless the check is turned off with ng_nomodcheck, as the kit's own start-up file and signoff do, in which case it simulates on with the negative value. The drawer refuses every size in such a window. `liens/tech/sky130.toml` records each window with the corner that sets its extent and a size that fails there. The windows were found with ngbehavior=hsa, as the kit runs ngspice, and the parameter check on, by operating points at every bin corner at tt, ss, ff, sf and fs, bounded by halving along the bin edges and rounded outwards to the 5 nm grid. Every other size in the ranges simulates at those five corners, which the tests confirm at the corners of each range and just outside each window.
 
 | device | L, um | unit width, um | fails at |
 |---|---|---|---|
-| plvt | 0.81 to 20.2 | 0.54 to 0.55 | ff |
+| plvt | 0.89 to 20.2 | 0.54 to 0.55 | ff |
 | nsvt | 18.8 to 20.2 | 0.42 to 0.43 | ss |
-| psvt | 19.96 to 20.2 | 0.42 to 0.51 | all five corners |
-| psvt | 6.19 to 20.2 | 0.51 to 0.55 | ff |
-| psvt | 5.94 to 20.2 | 1.005 to 1.04 | ss |
-| psvt | 7.97 to 20.2 | 6.97 to 7 | ff |
+| psvt | 19.965 to 20.2 | 0.42 to 0.55 | all five corners, widest at ss |
+| psvt | 6.31 to 19.555 | 0.505 to 0.55 | ff |
+| psvt | 5.555 to 20.2 | 1.0 to 1.04 | ss |
+| psvt | 7.98 to 20.2 | 6.97 to 7 | ff |
 
 ### Refusals
 
@@ -214,6 +217,7 @@ Magic 8.3.629 exits 0 after most failures, so the log is read as well as the exi
 | a top cell that the GDS does not hold | `cell TOP is not in PATH, which holds ...` |
 | an extraction folder that is a file | `the extraction folder ... is a file` |
 | Magic exits non-zero, is killed, stops on its script, or runs past the time-out (900 s by default, `timeout=`) | `magic exited`, `magic was killed`, `magic stopped on extract.tcl`, `magic did not finish` |
+| a netlist without the top cell's subcircuit | `the extracted netlist has no subcircuit TOP; it holds ...` |
 | an empty netlist, a netlist without a device, a line that the reader does not know | `magic wrote no netlist`, `holds no device`, `unparsed line` |
 | a missing port, or a gate not joined to its gate port by extracted resistors | `port ... missing`, `has no extracted resistor` |
 
