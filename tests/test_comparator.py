@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 import subprocess
 import tomllib
@@ -10,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "benches/comparator/run"
 OFFSET = ROOT / "benches/offset.spice"
 LATCH_SHARE = ROOT / "benches/comparator/latch_share.spice"
+OFFSET_TOP = ROOT / "benches/comparator/offset_top.spice"
+# the kit's inverter that DOUT drives in offset_top.spice; signoff extracts it from the kit's layout
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INSTANCE = "xdut inp inn clk dout vdd 0 cim_comparator"
 MEASURE = "meas tran dout_end find v(dout) at=$t_end"
 
@@ -78,6 +82,45 @@ def test_a_missing_cell_netlist_fails_the_run(tmp_path):
     done, figures = run(OFFSET.read_text(), tmp_path, [tmp_path / "absent.spice"])
     assert done.returncode != 0
     assert not figures
+
+
+@pytest.mark.parametrize("planted_mv", [3, -3])
+def test_the_top_level_search_finds_a_planted_offset(netlist, tmp_path, planted_mv):
+    text = OFFSET_TOP.read_text()
+    assert text.count(INSTANCE) == 1
+    text = text.replace(INSTANCE, f"vplant inp inp_dut {planted_mv}m\n" + INSTANCE.replace(" inp ", " inp_dut "))
+    done, figures = run(text, tmp_path, [netlist, STANDARD_CELLS])
+    assert done.returncode == 0, done.stderr
+    assert abs(figures["offset_top_mv"] - planted_mv) < 0.3
+
+
+def test_tied_inputs_never_flip_at_the_top_level(netlist, tmp_path):
+    text = OFFSET_TOP.read_text().replace(INSTANCE, INSTANCE.replace(" inn ", " inp "))
+    done, figures = run(text, tmp_path, [netlist, STANDARD_CELLS])
+    assert done.returncode != 0
+    assert "offset_top_mv" not in figures
+    assert "does not flip" in (tmp_path / "run/run.log").read_text()
+
+
+def test_a_garbled_measure_fails_the_top_level_run(netlist, tmp_path):
+    text = OFFSET_TOP.read_text()
+    assert MEASURE in text
+    done, figures = run(text.replace(MEASURE, MEASURE.replace(" find ", " fnd ")), tmp_path, [netlist, STANDARD_CELLS])
+    assert done.returncode != 0
+    assert "offset_top_mv" not in figures
+
+
+def test_the_top_level_deck_takes_clk_from_kit_devices_and_its_level_from_the_supply():
+    text = OFFSET_TOP.read_text()
+    statements = [line.split() for line in text.splitlines() if line.strip() and line[0] not in "*+."]
+    driving_clk = [tokens[0] for tokens in statements if "clk" in tokens[1:3] and tokens[0].lower() != "xdut"]
+    assert driving_clk == ["xclock"]
+    driver = re.search(r"(?ms)^\.subckt clock_driver in out vdd vss$(.*?)^\.ends$", text)
+    assert driver
+    models = [line.split()[5] for line in driver[1].strip().splitlines()]
+    assert models == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"] * 2
+    assert "vinp inp 0 {vdd - 0.02 + d/2}" in text
+    assert "vinn inn 0 {vdd - 0.02 - d/2}" in text
 
 
 def test_a_shifted_copy_needs_the_schematic_names(netlist, tmp_path):
