@@ -193,9 +193,9 @@ The bitcell is three times the 12 um2 of the architecture's area estimate.
 Each primitive keeps its own gate strap and source strap, and the channel
 between the rows needs two metal1 tracks, so a row of the column takes
 57.2 um2 with its driver. A column of 16 such rows, 19 reference and
-replica rows of driver and reference cell, the comparator of 570 um2
+replica rows of driver and reference cell, the comparator of 586 um2
 (``doc/comparator.rst``) and 150 um2 of timing and write driver comes to
-about 2380 um2 against the 2500 um2 of the area row, before the column's
+about 2400 um2 against the 2500 um2 of the area row, before the column's
 own wiring.
 
 Open points

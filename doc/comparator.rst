@@ -10,10 +10,7 @@ decision to the next. Its schematic and symbol are
 Its layout is drawn by ``layout/cim_cells.py``, and it passes drc, lvs and
 pex in ``signoff run signoff/cim_column.toml``, which also holds its offset
 rows. Each figure names the command that made it. Figures are from the
-extracted cell unless they are marked as schematic level. The sizing study
-ran at schematic level before the layout existed, with the input pair as 2
-fingers of 8 um, and was not run again after the pair became 4 fingers of
-4 um.
+extracted cell unless they are marked as schematic level.
 
 Ports
 -----
@@ -57,15 +54,20 @@ MNP and MNN conduct, OP and ON fall and split, and the latch p devices MPP
 and MPN restore the output that loses. With INP above INN, OP falls first,
 DOUTB goes high and DOUT goes low.
 
-Two effects of the kit's models shape the first 0.2 ns. The input pair's
+Two effects of the kit's models shape the first 0.3 ns. The input pair's
 channel forms as TAIL falls, and the 40/60 charge partition of the model
 (xpart = 0) puts part of that charge on the drains, which lifts XP and XN to
-about 1.8 V before they fall. CLK rising also couples through the wide
-output reset devices and lifts OP and ON to about 1.57 V. The second effect
-is used on purpose. It makes the latch n devices conduct while XP is still
-near 0.7 V, where the input pair is still close to saturation, which is what
-keeps the latch's share of the offset down at 1.18 V common mode (see
-Sizing).
+about 1.75 V before they fall. CLK rising also couples through the wide
+output reset devices and lifts OP and ON to about 1.57 V with a 20 ps edge,
+and less with the slower edge of a real driver.
+
+The latch n devices are low-Vt devices, so that they conduct while XP and
+XN are still near 0.8 V and the input pair is still in saturation, and the
+offset depends far less on the lift that the CLK edge gives OP and ON than
+with regular-Vt devices. The tail is weak for the same reason: it
+holds TAIL near 0.2 V at 1.0 V common mode, so that the pair works at a
+lower gate drive and a higher gm/Id than a strong tail would give it. Both
+keep the latch's share of the offset low near the supply (see Sizing).
 
 In each NAND the set-reset input (DOUTB or DOUT) drives the upper series
 device and OP or ON drives the lower one, whose source is on VSS. The gate
@@ -93,7 +95,7 @@ wide. n bodies are on VSS and p bodies on VDD.
    * - MT
      - nfet_01v8
      - TAIL, CLK, VSS
-     - 8
+     - 3
      - 0.15
      - 2
      - tail
@@ -105,11 +107,11 @@ wide. n bodies are on VSS and p bodies on VDD.
      - 4
      - input pair
    * - MNP, MNN
-     - nfet_01v8
+     - nfet_01v8_lvt
      - OP, ON, XP and ON, OP, XN
-     - 12
+     - 16
      - 0.15
-     - 3
+     - 4
      - latch n
    * - MPP, MPN
      - pfet_01v8
@@ -187,7 +189,9 @@ and the pair's buses and VSS rise through gaps beside MT. In the channel
 below the row, OP and ON lie on either side of CLK, and each has DOUTB or
 DOUT as its other neighbour, because CLK's edge lifts OP and ON through the
 output reset devices and any difference in their coupling to CLK appears at
-the input.
+the input. Where a VSS riser passes a dummy of the pair, the dummy's metal1
+is filled in as one plate, so that the riser leaves no slot under metal1
+spacing beside the dummy's stripes.
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +202,17 @@ the input.
      - net
      - value
    * - area
-     - 570 um^2
+     - 586 um^2
      - wiring, all nets
-     - 104 fF
+     - 105.5 fF
    * - XP
-     - 14.7 fF
+     - 16.4 fF
      - XN
-     - 14.3 fF
+     - 15.9 fF
    * - OP
-     - 21.3 fF
+     - 22.0 fF
      - ON
-     - 21.7 fF
+     - 22.4 fF
 
 The net figures are the sums of the extracted wiring capacitors of each
 net. The cell is more than twice the 250 um^2 of the architecture's area
@@ -228,21 +232,23 @@ Input pair
 ~~~~~~~~~~
 
 The pair is W L = 16 um^2 for its own offset, 1.36 mV of sigma_Vt a device.
-Its bias when the latch n devices start to conduct at 1.0 V common mode is
-Vgs = 0.87 V, Vds = 0.58 V (TAIL 0.13 V, XP 0.71 V, 0.16 ns after CLK
-crosses 50 %).
+Its bias when the latch n devices begin to conduct, taken as the moment
+MNP's channel carries 10 uA, is Vgs = 0.78 V, Vds = 0.58 V at 1.0 V common
+mode (TAIL 0.22 V, XP 0.80 V, 0.29 ns after CLK crosses 50 %) and
+Vgs = 0.69 V, Vds = 0.69 V at 0.8 V, at schematic level and tt:
 
 ::
 
-   build/venv/bin/python -m liens size nlvt --l 1 --width 16 --bias 0.87,0.58 --objective gm_per_cin --cache build/comparator_helper/size --jobs 2
+   benches/comparator/run benches/comparator/pair_bias.spice build/comparator/pair_bias --cells build/xschem/cim_comparator.spice
+   build/venv/bin/python -m liens size nlvt --l 1 --width 16 --bias 0.78,0.58 --objective gm_per_cin --jobs 2
 
-The pick is one finger of 16 um: gm 1.454 mS with the extracted source and
-drain resistance (1.485 mS without), Cgg 101.52 fF, gm/Cgg 14.32 mS/pF.
+The pick is one finger of 16 um: gm 1.179 mS with the extracted source and
+drain resistance (1.200 mS without), Cgg 99.59 fF, gm/Cgg 11.84 mS/pF.
 A single finger cannot be laid out as a common centroid with its partner,
 and the pair's units of two fingers with the source at both ends need 4
 fingers or more. Of those, 4 fingers of 4 um have the best gm/Cgg: gm
-1.415 mS (1.448 mS without resistance), Cgg 101.84 fF (98.19 fF device,
-3.65 fF drawn), gm/Cgg 13.90 mS/pF, 3.0 % under the pick, Rs 8.1 ohm,
+1.144 mS (1.165 mS without resistance), Cgg 99.93 fF (96.28 fF device,
+3.65 fF drawn), gm/Cgg 11.45 mS/pF, 3.3 % under the pick, Rs 8.1 ohm,
 Rg 65 ohm, 31.2 um^2. ``sizing/cim_column.toml`` records
 that choice, written by ``make sizing`` from the same request with the
 default cache.
@@ -273,8 +279,8 @@ the seed itself for its samples. The constants are in
    * - nfet_01v8
      - 3.356 mV / sqrt(W L) times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999),
        because the model multiplies its whole threshold term, mismatch
-       included, by that geometry factor. It is 1.44 for the latch n devices
-       and 4.15 for a 0.42/0.15 device.
+       included, by that geometry factor. It is 4.15 for a 0.42/0.15
+       device.
 
 Latch share
 ~~~~~~~~~~~
@@ -288,9 +294,10 @@ shares and the kit's terms.
 
 ::
 
-   benches/comparator/run benches/comparator/latch_share.spice build/comparator_helper/runs/FINAL2
+   benches/comparator/run benches/comparator/latch_share.spice build/comparator/latch_share
 
-Input offset in mV per mV of threshold shift, and sigma_Vt of each device:
+Input offset in mV per mV of threshold shift, with CLK from an ideal source
+with a 20 ps edge, and sigma_Vt of each device:
 
 .. list-table::
    :header-rows: 1
@@ -303,33 +310,33 @@ Input offset in mV per mV of threshold shift, and sigma_Vt of each device:
      - sigma_Vt mV
    * - MIP
      - 0.999
-     - 1.002
-     - 1.002
+     - 0.999
+     - 0.999
      - 1.36
    * - MNP, MNN
-     - 0.539 to 0.542
-     - 0.316
-     - 0.173 to 0.176
-     - 3.60
+     - 0.328
+     - 0.223 to 0.226
+     - 0.146
+     - 3.52
    * - MPP, MPN
      - under 0.003
      - under 0.003
      - under 0.003
      - 10.69
    * - MRP, MRN
-     - 0.070
-     - 0.041 to 0.044
-     - 0.023
+     - 0.032 to 0.035
+     - 0.021 to 0.023
+     - 0.015
      - 3.09
    * - MRXP, MRXN
-     - 0.032 to 0.035
-     - 0.026
-     - 0.015
+     - 0.006 to 0.009
+     - 0.006 to 0.009
+     - 0.003
      - 5.35
 
 The estimate is the root sum of squares of share times sigma_Vt over the
 ten devices, MIN taken as MIP. The Monte Carlo row is 40 samples of the
-schematic with the kit's mismatch, and lies 11 to 20 % above the estimate.
+schematic with the kit's mismatch, and lies 1 to 2 % above the estimate.
 
 .. list-table::
    :header-rows: 1
@@ -340,42 +347,47 @@ schematic with the kit's mismatch, and lies 11 to 20 % above the estimate.
      - 1.0 V
      - 0.8 V
    * - latch devices alone, estimate
-     - 2.78
      - 1.64
-     - 0.90
+     - 1.12
+     - 0.73
    * - input pair and latch, estimate
-     - 3.38
      - 2.53
-     - 2.13
+     - 2.23
+     - 2.06
    * - Monte Carlo, tt
-     - 4.06
-     - 2.96
-     - 2.36
+     - 2.59
+     - 2.27
+     - 2.08
 
 The Monte Carlo row comes from
-``signoff sim build/comparator_helper/cim_column.toml offset --schematic --corner tt -j 2``,
-a copy of ``signoff/cim_column.toml`` with the comparator's schematic
-netlist, run with the 2 x 8 um pair. Its mean offsets were 0.04, 0.03 and
-0.08 mV at 1.18, 1.0 and 0.8 V. At ss_hot the same bench gave 3.46 mV
-at 1.0 V and 2.52 mV at 0.8 V, and at ss_cold 3.29 and 2.31 mV. Its 1.18 V
-figure at those corners (5.21 and 5.37 mV) is at a common mode above their
-1.14 V supply and says nothing about the column. The rows offset_sigma,
-offset_sigma_hi and offset_sigma_lo are at tt.
+``signoff sim signoff/cim_column.toml offset --schematic --corner tt -j 8``.
+Its mean offsets were -0.04, -0.01 and 0.11 mV at 1.18, 1.0 and 0.8 V.
 
-Every sizing tried is in ``doc/comparator/latch_runs.md``. With
-the output reset devices at 1 um, no sizing brought the latch n share at
-1.18 V below 1.19 mV per mV. There the input pair leaves saturation before
-the latch n devices conduct, and the XP to XN differential collapses in
-triode. Longer latch n devices made it worse, and at L = 0.5 um and above
-the latch stalled with OP and ON near 0.6 V. Widening the output reset
-devices to 4, 8, 16 and 32 um, which lifts OP and ON further when CLK rises,
-brought it to 0.95, 0.72, 0.55 and 0.49 with latch n devices of 8/0.15. The preamplifier was not needed.
+The latch n devices and the tail were sized with the pair as drawn, 4
+fingers of 4 um, and checked at vdd - 20 mV with CLK through the driver of
+``benches/comparator/offset_top.spice``, where the latch n share is largest
+because the pair's gate drive is highest and the pair leaves saturation
+soonest. A low threshold lets the latch n devices conduct before XP and XN
+have fallen far, and the weaker tail lowers the pair's gate drive. With
+regular-Vt latch n devices of 12/0.15 um, 8 um of tail and the same pair,
+the latch n share at 1.18 V was 0.54 in this deck, and the offset sigma of
+the extracted cell at the top level was 5.15, 5.94 and 5.60 mV at tt,
+ss_hot and ff_hot (``signoff sim signoff/cim_column.toml offset_top`` on
+that cell). The weaker tail slows the decision (Decision time).
+
+``doc/comparator/latch_runs.md`` holds the runs of the first sizing, with
+regular-Vt latch n devices and output reset devices of 1 to 32 um. There,
+with the output reset devices at 1 um, no sizing brought the latch n share
+at 1.18 V below 1.19 mV per mV, and latch n devices of L = 0.5 um and above
+stalled the latch with OP and ON near 0.6 V.
 
 Offset after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The rows offset_sigma, offset_sigma_hi and offset_sigma_lo run
+The locked rows offset_sigma, offset_sigma_hi and offset_sigma_lo run
 ``benches/offset.spice`` on the extracted cell, 40 mismatch samples at tt,
+with CLK from an ideal source with a 20 ps edge and the common mode at 1.18,
+1.0 and 0.8 V. signoff runs these rows at tt only.
 ``signoff sim signoff/cim_column.toml offset --corner tt``:
 
 .. list-table::
@@ -387,17 +399,79 @@ The rows offset_sigma, offset_sigma_hi and offset_sigma_lo run
      - 1.0 V
      - 0.8 V
    * - offset sigma, mV (limit 5)
-     - 3.62
-     - 2.48
-     - 1.92
+     - 2.76
+     - 2.32
+     - 2.24
    * - mean offset, mV
-     - 3.13
-     - 2.48
-     - 1.83
+     - 1.82
+     - 1.74
+     - 1.98
 
-The means are from the same samples' run logs. The rows limit the sigma
-alone, and the mean is counted against the half step in the decision
-margin below.
+The architecture's comparator budget asks for at most 3 mV at 1.18 and
+1.0 V, at most 2.5 mV at 0.8 V and a mean under 0.5 mV, at tt. The sigmas
+meet it, and the means of 1.74 to 1.98 mV miss it.
+
+The specification's offset row binds at every corner. The lowest threshold
+lies 20 mV under a line precharged to the supply, so the project's own row
+offset_sigma_top runs ``benches/comparator/offset_top.spice`` with the
+common mode at vdd - 20 mV: 1.12 V at a 1.14 V supply, 1.18 V at 1.2 V and
+1.24 V at 1.26 V. CLK is low for 3 ns and high for 10 ns, from a 100 ps edge
+through two inverters of the column's devices, nfet_01v8 3 um and pfet_01v8
+6 um, then nfet_01v8 12 um and pfet_01v8 24 um, all L = 0.15 um and in
+fingers of at most 4 um, which stand in for cim_timing's driver. Into the
+comparator's CLK load that driver gives a 10 to 90 % edge of 117 ps at tt,
+132 to 138 ps at ss_hot, 86 to 89 ps at ff_hot and 311 ps at ss_cold, the
+bench's clk_rise_ps in the runs below and in a run of two samples at tt and
+ss_cold (``--corner tt,ss_cold --samples 2``). DOUT drives a
+sky130_fd_sc_hd__inv_2 and 5 fF. The offset figures of this section hold
+with that driver. The row runs at tt, ss_hot and ff_hot, 40 samples each
+(``signoff sim signoff/cim_column.toml offset_top``). The 200-sample runs
+and the crossing at ff, 1.14 V and 125 C are outside CI, with
+``--corner ss_hot,ff_hot --samples 200`` and
+``--corner ff_hot --at vdd=1.14``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - extracted, vdd - 20 mV, CLK from the driver
+     - samples
+     - offset sigma, mV (limit 5)
+     - mean offset, mV
+   * - tt, 1.18 V
+     - 40
+     - 3.05
+     - 1.41
+   * - ss_hot, 1.12 V
+     - 40
+     - 3.50
+     - 1.06
+   * - ff_hot, 1.24 V
+     - 40
+     - 3.59
+     - 2.04
+   * - ss_hot, 1.12 V
+     - 200
+     - 3.48
+     - 0.99
+   * - ff_hot, 1.24 V
+     - 200
+     - 3.53
+     - 1.90
+   * - ff, 1.14 V, 125 C, 1.12 V
+     - 40
+     - 3.44
+     - 1.73
+
+The same 40 samples with CLK from an ideal source with a 20 ps edge, a copy
+of the deck in a copy of the configuration, gave 2.95 mV at ss_hot and
+3.33 mV at ff_hot, 0.26 and 0.55 mV under the figures with the driver. At
+schematic level the row reads 3.17, 3.61 and 3.97 mV at tt, ss_hot and
+ff_hot (``signoff sim signoff/cim_column.toml offset_top --schematic``).
+
+The offset sigma at the top level has not been run at ss_cold, ff_cold, sf
+and fs, and the T = 15 level with inputs floating on the lines is not built
+yet.
 
 Hand estimate of the latch share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -409,16 +483,14 @@ that point by dVt, so it counts at the input as::
 
    share = dVt / ((gm/Id) Vt_n),   gm/Id = 2 / (Vgs - Vt_pair)
 
-At 0.8 V the pair's bias when MNP conducts is Vgs = 0.74 V, Vds = 0.65 V.
-ngspice's op gives Vt_pair = 0.48 V for the 16/1 device there and
-Vt_n = 0.72 V for the 12/0.15 device at 0.6 V. That gives gm/Id = 7.8 /V and
-1.8 mV for a 10 mV shift, against 1.76 mV simulated.
-``tests/test_comparator.py`` holds the two within 20 % and checks
-the sign. The band comes from the same formula at 1.0 V, where the pair is
-still saturated when MNP conducts: 2.72 mV estimated against 3.16 mV
-simulated. At 1.18 V, where the pair is in triode when the latch n devices
-conduct (Vgs = 0.96 V), the same formula gives 0.33 mV per mV against 0.54
-simulated.
+At 0.8 V the pair's bias when MNP conducts is Vgs = 0.69 V, Vds = 0.69 V
+(Input pair). ngspice's op gives Vt_pair = 0.485 V for the 16/1 device
+there and Vt_n = 0.577 V for the 16/0.15 latch n device at 0.6 V. That
+gives gm/Id = 9.7 /V and 1.78 mV for a 10 mV shift, against 1.46 mV
+simulated. ``tests/test_comparator.py`` holds the two within 20 % and
+checks the sign. The band comes from the same formula at 1.0 V, where the
+pair is also still saturated when MNP conducts (Vgs = 0.78 V): 2.56 mV
+estimated against 2.23 mV simulated.
 
 Decision time
 -------------
@@ -437,40 +509,40 @@ and 0.4 V below vdd, which are 1.18, 1.0 and 0.8 V at 1.2 V. Command:
      - vdd - 0.2 V, ns
      - vdd - 0.4 V, ns
    * - tt
-     - 1.55
-     - 1.58
-     - 1.85
+     - 1.81
+     - 1.87
+     - 2.26
    * - ss_cold
-     - 3.31
-     - 3.21
-     - 3.84
+     - 3.53
+     - 3.58
+     - 4.60
    * - ss_hot
-     - 2.07
-     - 2.10
-     - 2.50
+     - 2.53
+     - 2.59
+     - 3.16
    * - ff_cold
-     - 1.08
-     - 1.11
-     - 1.27
+     - 1.28
+     - 1.32
+     - 1.54
    * - ff_hot
-     - 1.10
-     - 1.12
-     - 1.24
+     - 1.31
+     - 1.33
+     - 1.48
    * - sf
-     - 1.69
-     - 1.70
-     - 1.92
+     - 1.87
+     - 1.93
+     - 2.24
    * - fs
-     - 1.52
-     - 1.56
-     - 1.91
+     - 1.90
+     - 1.95
+     - 2.43
 
-The schematic-level run with the 2 x 8 um pair gave about half of these,
-0.81 ns at tt and 1.94 ns at ss_cold. The wiring of the routed row, 21 fF on
-each of OP and ON, makes the difference. The architecture's budget for the
-comparator and latch is 0.3 ns at tt and 1.8 ns at ss, and its
-evaluate-and-decide budget under 3 ns at ss. The specification's
-decide_time row, 10 ns at ss for the whole column, keeps a margin.
+The wiring of the routed row, 22 fF on each of OP and ON, and the weak
+tail, which the offset near the supply needs, set these times. The
+architecture's budget for the comparator and latch is 0.5 ns at tt and
+1.2 ns at ss_cold at the worst level, and every figure above misses it. The
+specification's decide_time row, 10 ns at ss from the start of the
+evaluation for the whole column, keeps a margin.
 
 Input capacitance
 -----------------
@@ -487,25 +559,26 @@ AC at 100 MHz into INP, with INN at the same level. Command:
      - 1.0 V, fF
      - 0.8 V, fF
    * - reset, CLK low
-     - 31.0
-     - 31.6
-     - 32.5
+     - 30.7
+     - 31.3
+     - 32.2
    * - after the decision, CLK high
-     - 129.8
-     - 128.0
-     - 124.0
+     - 129.1
+     - 127.5
+     - 123.6
 
 The reset figure is the comparator's load on RBL, since the comparator is
-in reset while RBL evaluates. At schematic level it was 26.0 to 27.7 fF, so
-the layout adds about 5 fF, most of it the INP bus and its gate wiring.
+in reset while RBL evaluates, and it meets the architecture's 35 fF. At
+schematic level it is 25.4 to 27.1 fF, so the layout adds about 5 fF, most of it
+the INP bus and its gate wiring.
 After the decision the pair is in triode with XP, XN and TAIL near VSS, and
 INP sees nearly the whole gate, Cox W L = 133 fF.
 
-``liens size`` predicts 101.84 fF for the pair's 4 x 4 um fingering at its
-bias when the latch n devices begin to conduct, Vgs = 0.87 V and
+``liens size`` predicts 99.93 fF for the pair's 4 x 4 um fingering at its
+bias when the latch n devices begin to conduct, Vgs = 0.78 V and
 Vds = 0.58 V. The command bench ``benches/comparator/cin_bias.py`` holds
 the extracted pair at that bias: it copies the cell with TAIL, XP and XN as
-ports, holds TAIL at the common mode less 0.87 V and XP and XN 0.58 V above
+ports, holds TAIL at the common mode less 0.78 V and XP and XN 0.58 V above
 it with sources, sets CLK high so that the reset devices are off, and takes
 the capacitance of INP at 100 MHz. Command:
 ``signoff sim signoff/cim_column.toml cin_bias --corner tt``.
@@ -519,19 +592,19 @@ the capacitance of INP at 100 MHz. Command:
      - 1.0 V
      - 0.8 V
    * - extracted INP, fF
-     - 99.3
-     - 101.2
-     - 103.4
+     - 95.8
+     - 98.0
+     - 100.4
    * - ``liens size`` prediction, fF
      -
-     - 101.84
+     - 99.93
      -
 
-At 1.0 V the extracted input is 0.6 % under the prediction, with the INP
-wiring of the layout included and the pair's source 0.13 V above its body,
+At 1.0 V the extracted input is 2.0 % under the prediction, with the INP
+wiring of the layout included and the pair's source 0.22 V above its body,
 which the prediction's source at 0 V does not have.
 ``tests/test_comparator.py`` holds the two within 10 %. The CLK load is
-102.6 fF in reset, most of it the output reset devices, which cim_timing
+98.4 fF in reset, most of it the output reset devices, which cim_timing
 drives.
 
 Energy
@@ -541,16 +614,15 @@ VDD energy over one 20 ns CLK period at tt, 5 mV at 1.0 V common mode, in a
 period whose decision is opposite to the one before. Command:
 ``signoff sim signoff/cim_column.toml energy --corner tt``.
 
-e_decision_fj = 410.6 fJ, from 342 fC net over the period, against 323 fJ
-at schematic level. It is drawn when CLK falls and the reset devices
-recharge XP, XN and the output that fell. About half of the schematic-level
-charge is the input pair's channel: after the decision the pair is in
-triode with its source at VSS and holds Cox W L (1.0 V - Vt) = 133 fF x
-0.52 V = 69 fC a device, drawn from VDD through XP and XN at every
-decision. The rest grew with the row's wiring. The architecture budgets
-0.10 pJ for the comparator and latch, so this figure adds about 0.31 pJ to
-the column's 0.82 pJ estimate, past the energy row of 1 pJ unless other
-parts come in under their estimates.
+e_decision_fj = 415.4 fJ, from 346 fC net over the period, against
+325 fJ at schematic level. It is drawn when CLK falls and the reset
+devices recharge XP, XN and the output that fell. About two fifths of the
+charge is the input pair's channel: after the decision the pair is in triode with its
+source at VSS and holds Cox W L (1.0 V - Vt) = 133 fF x 0.52 V = 69 fC a
+device, drawn from VDD through XP and XN at every decision. The rest is
+the row's devices and wiring. The architecture's budget for the comparator
+with its CLK load is 0.15 pJ, and this figure misses it by 0.27 pJ before
+the CLK load is counted.
 
 Memory of the last decision
 ---------------------------
@@ -568,19 +640,20 @@ decision each way, without mismatch. Command:
      - 1.0 V
      - 0.8 V
    * - after DOUT = 1
-     - 1.25
-     - 1.25
-     - 1.13
+     - 1.01
+     - 0.98
+     - 1.19
    * - after DOUT = 0
-     - 0.48
-     - 0.42
-     - -0.07
+     - 0.34
+     - 0.40
+     - 0.04
    * - difference
-     - 0.76
-     - 0.82
-     - 1.20
+     - 0.67
+     - 0.59
+     - 1.14
 
-At schematic level the difference was 0.15 to 0.29 mV.
+At schematic level the difference is 0.06 to 0.23 mV. The architecture's budget
+is under 0.5 mV, which the extracted cell misses at all three levels.
 
 Decision margin (S3)
 --------------------
@@ -629,8 +702,8 @@ The margin below takes s as the root mean square of the three seeds, the
 step from the architecture (32 mV at tt, 20 mV at the worst corner, used
 here for both ss corners) and the half step at its nominal ratio of 0.5.
 The comparator term is the extracted offset sigma at 0.8 V and tt,
-1.92 mV, at every corner, since the lock's offset rows run at tt only. The
-last column also takes the extracted mean offset at 0.8 V, 1.83 mV, off the
+2.24 mV, at every corner, since the lock's offset rows run at tt only. The
+last column also takes the extracted mean offset at 0.8 V, 1.98 mV, off the
 half step.
 
 .. list-table::
@@ -648,21 +721,21 @@ half step.
      - 3.95
      - 32
      - 7.04
-     - 7.30
+     - 7.39
      - 2.2
      - 1.9
    * - ss_hot
      - 4.72
      - 20
      - 5.26
-     - 5.60
-     - 1.8
-     - 1.5
+     - 5.72
+     - 1.7
+     - 1.4
    * - ss_cold
      - 8.97
      - 20
      - 9.99
-     - 10.17
+     - 10.24
      - 1.0
      - 0.8
 
@@ -701,6 +774,11 @@ Benches
        with alterparam, reset and tran. A bracket of plus and minus 60 mV
        that does not flip, or a measure that fails, ends the run with
        ``quit 1`` and no figure for that level.
+   * - ``benches/comparator/offset_top.spice``
+     - offset_top_mv: the differential input at which DOUT flips at
+       vdd - 20 mV, with CLK from two inverters of the column's devices
+       and DOUT on a kit inverter, by the same search as offset.spice, and
+       clk_rise_ps, the 10 to 90 % CLK edge of the first trial
    * - ``benches/comparator/decide.spice``
      - t_decide_hi_ns, t_decide_ns, t_decide_lo_ns
    * - ``benches/comparator/energy.spice``
@@ -720,6 +798,11 @@ Benches
        cell's netlist instead, which is how signoff runs it as a command
        bench. An extracted netlist has lost the instance names, and the
        bench then stops with an error.
+   * - ``benches/comparator/pair_bias.spice``
+     - pair_vgs_v and pair_vds_v with _lo, the input pair's bias when
+       MNP's channel first carries 10 uA at 1.0 and 0.8 V, and
+       latch_after_clock_ns. It probes MNP by its schematic name, so it
+       runs on the xschem netlist only.
    * - ``benches/comparator/stack_mismatch.spice``
      - stack_mean_ua, stack_sigma_ua, stack_sigma_pct
 
@@ -727,12 +810,10 @@ Benches
 signoff, with the kit's section for a corner of the limits file, an
 optional mismatch seed, the cell netlists and parameter overrides. With
 ``--signoff`` it takes signoff's header, folder and supply, as a command
-bench. The schematic-level Monte Carlo above used
-``build/comparator_helper/cim_column.toml``, a copy of
-``signoff/cim_column.toml`` with the comparator's schematic netlist, before
-the layout existed. Every bench above is a ``[[bench]]`` of
-``signoff/cim_column.toml``. Only offset has rows, so ``signoff run`` runs
-only offset, and the others are run with ``signoff sim``.
+bench. Every bench above but pair_bias.spice and stack_mismatch.spice is a
+``[[bench]]`` of ``signoff/cim_column.toml``. Only offset and offset_top
+have rows, so ``signoff run`` runs only those two, and the others are run
+with ``signoff sim``.
 
 Tests
 -----
@@ -756,11 +837,21 @@ cell.
      - a measure line ngspice cannot read ends the run with no figure
    * - missing netlist
      - the run stops before ngspice
+   * - top level
+     - offset_top.spice finds a planted 3 mV and -3 mV within 0.3 mV, and
+       tied inputs and a garbled measure end its run with no figure
+   * - top-level deck
+     - CLK in offset_top.spice comes only from the driver of kit devices,
+       and the inputs sit at vdd - 20 mV
    * - hand estimate
      - the MNP share at 0.8 V lies within 20 % of the hand
        estimate above, and is positive
+   * - pair bias
+     - pair_bias.spice gives the bias of ``sizing/cim_column.toml``,
+       ``cin_bias.py`` and the hand estimate within 10 mV, and stops on a
+       netlist without MNP's schematic name
    * - deck sizes
-     - the latch share deck's parameters equal the schematic's sizes
+     - the latch share deck's parameters and models equal the schematic's
    * - instance names
      - a netlist without the schematic's instance names stops the shifted
        copy

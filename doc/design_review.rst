@@ -67,6 +67,11 @@ Findings
      - CI took over 60 minutes on 2 cores.
      - high on 2 cores
      - covered
+   * - O1
+     - The comparator's offset at vdd - 20 mV, with CLK from a driver of column devices, was over 5 mV at ss_hot
+       and ff_hot. Low-Vt latch n devices and a weaker tail hold it under 3.6 mV.
+     - high
+     - covered
 
 The primitives (``liens/primitives.py``) and the Magic extraction
 (``liens/extract.py``) exist. The three test structures liens_sweep_nlvt,
@@ -229,13 +234,12 @@ R8. Comparator offset budget left out the latch
 :Covered by: The rows offset_sigma, offset_sigma_hi and offset_sigma_lo, 40
    samples each.
 :State: Covered. The latch devices were sized by simulation with
-   ``benches/comparator/latch_share.spice``, and regular-Vt latch devices
-   met the rows without a preamplifier once the output reset devices were
-   widened to 24 um, which lifts OP and ON as CLK rises
-   (``doc/comparator.rst``). On the extracted cell the offset sigma over 40
-   samples at tt is 3.62, 2.48 and 1.92 mV at 1.18, 1.0 and 0.8 V, with
-   mean offsets of 3.13, 2.48 and 1.83 mV
-   (``signoff sim signoff/cim_column.toml offset --corner tt``).
+   ``benches/comparator/latch_share.spice`` and
+   ``benches/comparator/offset_top.spice``, and low-Vt latch n devices with a
+   3 um tail meet the rows without a preamplifier (``doc/comparator.rst``).
+   On the extracted cell the offset sigma over 40 samples at tt is 2.76,
+   2.32 and 2.24 mV at 1.18, 1.0 and 0.8 V, with mean offsets of 1.82, 1.74
+   and 1.98 mV (``signoff sim signoff/cim_column.toml offset --corner tt``).
 
 R9. Energy over 1 pJ as budgeted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -256,7 +260,7 @@ R9. Energy over 1 pJ as budgeted
    7.5 fF that one operation charges on RWL0 and XEB, 10.8 fJ, and a hand
    figure doubled or halved fails the same comparison. The driver takes
    more than the architecture's estimate, as ``doc/cells.rst`` says. The
-   extracted comparator takes 411 fJ a decision at tt against the 0.10 pJ of
+   extracted comparator takes 415 fJ a decision at tt against the 0.15 pJ of
    the budget (``doc/comparator.rst``), which puts the column's estimate
    past 1 pJ. The energy row needs the column bench.
 
@@ -417,8 +421,8 @@ P1. Cells built of ringed primitives exceed the area
    16.7 um^2 and cim_rowdrv 18.8 um^2, each with one tap per row, and the
    16-row tile 988.5 um^2, all clean in drc, lvs and pex. The bitcell is
    three times the architecture's estimate of 12 um^2, and ``doc/cells.rst``
-   and ``doc/comparator.rst`` put the column at about 2380 um^2 before its
-   own wiring, with the comparator at 570 um^2. The area row
+   and ``doc/comparator.rst`` put the column at about 2400 um^2 before its
+   own wiring, with the comparator at 586 um^2. The area row
    needs the column's layout.
 
 Second review
@@ -524,7 +528,7 @@ S3. Decisions never checked with mismatch
    case holds for the plan.
 :State: The budget is in ``doc/comparator.rst``. With the extracted
    comparator's sigma and the stacks' schematic-level sigma, the half step
-   is 2.2, 1.8 and 1.0 sigma at tt, ss_hot and ss_cold, and 1.9, 1.5 and
+   is 2.2, 1.7 and 1.0 sigma at tt, ss_hot and ss_cold, and 1.9, 1.4 and
    0.8 sigma once the comparator's mean offset is taken off it, all under
    the 3 sigma goal. The stacks set the margin, and a stack of 0.84/2 over
    0.84/0.15 would bring it to about 3.3 sigma or more at the three corners

@@ -521,6 +521,7 @@ class Pair:
     tail: kdb.Box
     vss: kdb.Box
     taps: list
+    ends: list
     left: int
     right: int
 
@@ -621,13 +622,14 @@ def pair_block(build, device, l, width, pattern):
 
     # dummies and taps to VSS
     vss = build.shape("met1", kdb.Box(left_dummy.diffusion.left, vss_y[0], right_dummy.diffusion.right, vss_y[1]))
-    for dummy in (left_dummy, right_dummy):
-        for shape in (dummy.gate, dummy.box(dummy.record.stripes[0]), dummy.box(dummy.record.stripes[1])):
-            build.shape("met1", kdb.Box(shape.left, vss_y[0], shape.right, shape.top))
-    for tap in taps:
-        build.shape("met1", kdb.Box(tap.left, vss_y[0], tap.right, tap.top))
+    ends = []
+    for dummy, tap in zip((left_dummy, right_dummy), taps):
+        metal = kdb.Region()
+        for shape in (dummy.gate, dummy.box(dummy.record.stripes[0]), dummy.box(dummy.record.stripes[1]), tap):
+            metal.insert(build.shape("met1", kdb.Box(shape.left, vss_y[0], shape.right, shape.top)))
+        ends.append(metal.bbox())
     return Pair(
-        fingers={f.name: f for f in placed}, inp=inp, inn=inn, xp=xp, xn=xn, tail=tail, vss=vss, taps=taps,
+        fingers={f.name: f for f in placed}, inp=inp, inn=inn, xp=xp, xn=xn, tail=tail, vss=vss, taps=taps, ends=ends,
         left=taps[0].left - r("licon.7"), right=taps[1].right + r("licon.7"),
     )
 
@@ -805,9 +807,9 @@ class RoutedRow:
 
 # the comparator's devices: model key, L, width of one finger, fingers, drain, gate, source
 COMPARATOR = {
-    "MT": ("nsvt", 0.15, 4.0, 2, "TAIL", "CLK", "VSS"),
-    "MNP": ("nsvt", 0.15, 4.0, 3, "OP", "ON", "XP"),
-    "MNN": ("nsvt", 0.15, 4.0, 3, "ON", "OP", "XN"),
+    "MT": ("nsvt", 0.15, 1.5, 2, "TAIL", "CLK", "VSS"),
+    "MNP": ("nlvt", 0.15, 4.0, 4, "OP", "ON", "XP"),
+    "MNN": ("nlvt", 0.15, 4.0, 4, "ON", "OP", "XN"),
     "MPP": ("psvt", 0.15, 2.0, 1, "OP", "ON", "VDD"),
     "MPN": ("psvt", 0.15, 2.0, 1, "ON", "OP", "VDD"),
     "MRP": ("psvt", 0.15, 4.0, 6, "OP", "CLK", "VDD"),
@@ -892,6 +894,11 @@ def comparator(layout=None, ports=True, sizes=COMPARATOR, pair=COMPARATOR_PAIR, 
         else:
             build.shape("met1", kdb.Box(min(x - row.half, vss.left), vss.bottom, max(x + row.half, vss.right), vss.top))
             extra.append((x, net, vss.bottom))
+            # a riser that passes a dummy fills the dummy's VSS metal1, so that no slot under
+            # metal1 spacing is left between the riser and the dummy's stripes
+            for end in (shift * box for box in found.ends):
+                if end.left <= x <= end.right:
+                    build.shape("met1", end)
     # OP and ON sit either side of CLK, whose edge lifts them both, and each has
     # a set-reset output as its other neighbour
     tracks = row.route({"above": extra}, {"below": ("DOUTB", "OP", "CLK", "ON", "DOUT")})

@@ -27,9 +27,17 @@ ACCESS = ("Write access at the logic minimum. At equal minimum size the n access
           "the current of the p pull-up it writes against at tt, and only WWL sees its gate.")
 LATCH = ("Sized by simulation with benches/comparator/latch_share.spice, which finds the input offset that a "
          "10 mV threshold shift of each device causes at 1.18, 1.0 and 0.8 V common mode (doc/comparator.rst).")
+LATCH_N = ("Low-Vt latch n device, sized with the tail by simulation with benches/comparator/latch_share.spice and "
+           "benches/comparator/offset_top.spice at vdd - 20 mV (doc/comparator.rst). Its low threshold lets it "
+           "conduct while the input pair is still in saturation near the supply, without the lift that CLK's edge "
+           "gives OP and ON.")
+TAIL = ("Tail sized with the latch n devices by simulation with benches/comparator/latch_share.spice and "
+        "benches/comparator/offset_top.spice at vdd - 20 mV (doc/comparator.rst). A weaker tail keeps TAIL higher "
+        "and the pair's gate drive lower near the supply, which raises its gain before the latch n devices conduct "
+        "and slows the decision.")
 SET_RESET = ("Set-reset latch at twice the logic minimum width. It only holds DOUT, and its inputs load OP and ON "
              "alike.")
-PAIR_BIAS = (0.87, 0.58)
+PAIR_BIAS = (0.78, 0.58)
 PAIR_NOTE = ("liens size picks {pick}. The pair is drawn as a common centroid of two-finger units, AABBBBAA, "
              "with the source at both ends, which needs an even finger count of at least 4. Of those, {chosen} has "
              "the best gm per input capacitance, {shortfall:.1f} % under the pick.")
@@ -82,9 +90,9 @@ CELLS = {
     "cim_comparator": {
         "MIP": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE, common_centroid),
         "MIN": Sized("nlvt", 1.0, 16.0, "pair", "gm_per_cin", 4, PAIR_NOTE, common_centroid),
-        "MT": Fixed("nsvt", 0.15, 4.0, LATCH, 2),
-        "MNP": Fixed("nsvt", 0.15, 4.0, LATCH, 3),
-        "MNN": Fixed("nsvt", 0.15, 4.0, LATCH, 3),
+        "MT": Fixed("nsvt", 0.15, 1.5, TAIL, 2),
+        "MNP": Fixed("nlvt", 0.15, 4.0, LATCH_N, 4),
+        "MNN": Fixed("nlvt", 0.15, 4.0, LATCH_N, 4),
         "MPP": Fixed("psvt", 0.15, 2.0, LATCH),
         "MPN": Fixed("psvt", 0.15, 2.0, LATCH),
         "MRP": Fixed("psvt", 0.15, 4.0, LATCH, 6),

@@ -12,17 +12,19 @@ RUN = ROOT / "benches/comparator/run"
 OFFSET = ROOT / "benches/offset.spice"
 LATCH_SHARE = ROOT / "benches/comparator/latch_share.spice"
 OFFSET_TOP = ROOT / "benches/comparator/offset_top.spice"
+PAIR_BIAS = ROOT / "benches/comparator/pair_bias.spice"
+CIN_BIAS = ROOT / "benches/comparator/cin_bias.py"
 # the kit's inverter that DOUT drives in offset_top.spice; signoff extracts it from the kit's layout
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INSTANCE = "xdut inp inn clk dout vdd 0 cim_comparator"
 MEASURE = "meas tran dout_end find v(dout) at=$t_end"
 
-# bias of the input pair at the moment of decision at 0.8 V, from the run in doc/comparator.rst
-DECISION_VGS = 0.74
-DECISION_VDS = 0.65
+# bias of the input pair when the latch n devices begin to conduct at 0.8 V, from benches/comparator/pair_bias.spice
+DECISION_VGS = 0.69
+DECISION_VDS = 0.69
 SHIFT_MV = 10
-# The estimate missed the simulated MNP share by 1 % at 0.8 V and 17 % at 1.0 V, where the pair is
-# still saturated when MNP conducts (Vgs 0.87 V, Vds 0.60 V), and by 61 % at 1.18 V, where it is not.
+# The estimate lay 18 % above the simulated MNP share at 0.8 V and 13 % above it at 1.0 V, where the
+# pair is also still saturated when MNP conducts (Vgs 0.78 V, Vds 0.58 V).
 ESTIMATE_TOLERANCE = 0.2
 
 
@@ -140,11 +142,11 @@ vgate_input gate_input 0 {DECISION_VGS}
 vdrain_input drain_input 0 {DECISION_VDS}
 vlatch latch 0 0.6
 xinput drain_input gate_input 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4
-xlatch latch latch 0 0 sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=3
+xlatch latch latch 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4
 .control
 op
 let vt_input = @m.xinput.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vt_latch = @m.xlatch.msky130_fd_pr__nfet_01v8[vth]
+let vt_latch = @m.xlatch.msky130_fd_pr__nfet_01v8_lvt[vth]
 print vt_input vt_latch
 .endc
 .end
@@ -188,6 +190,25 @@ def test_the_latch_share_agrees_with_the_hand_estimate(tmp_path):
     assert agrees_with_the_estimate(share_mv, hand_mv), (share_mv, hand_mv)
 
 
+def test_the_pair_bias_bench_gives_the_bias_that_the_sizing_and_the_benches_use(netlist, tmp_path):
+    done, figures = run(PAIR_BIAS.read_text(), tmp_path, [netlist])
+    assert done.returncode == 0, done.stderr
+    vgs, vds = tomllib.loads((ROOT / "sizing/cim_column.toml").read_text())["cim_comparator"]["MIP"]["bias"]
+    constants = dict(re.findall(r"^(VGS|VDS) = (\S+)$", CIN_BIAS.read_text(), re.M))
+    for printed, used in ((figures["pair_vgs_v"], vgs), (figures["pair_vds_v"], vds),
+                          (figures["pair_vgs_v"], float(constants["VGS"])), (figures["pair_vds_v"], float(constants["VDS"])),
+                          (figures["pair_vgs_lo_v"], DECISION_VGS), (figures["pair_vds_lo_v"], DECISION_VDS)):
+        assert abs(printed - used) < 0.01, (printed, used)
+
+
+def test_the_pair_bias_bench_needs_the_schematic_names(netlist, tmp_path):
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(netlist.read_text().replace("XMNP ", "X5 ", 1))
+    done, figures = run(PAIR_BIAS.read_text(), tmp_path / "renamed", [renamed])
+    assert done.returncode != 0
+    assert "pair_vgs_v" not in figures
+
+
 def parameters(text):
     found = {}
     for line in text.splitlines():
@@ -209,6 +230,14 @@ def test_the_latch_share_deck_carries_the_schematic_sizes(netlist):
         assert (deck[f"l_{group}"], deck[f"w_{group}"], deck[f"nf_{group}"]) == sizes[instance], group
     assert (deck["l_nand"], deck["w_nand_p"], 1) == sizes["MSA1"]
     assert (deck["l_nand"], deck["w_nand_n"], 1) == sizes["MSA3"]
+
+    # the deck's wrappers stand for the kit models
+    wrappers = {"nfet": "sky130_fd_pr__nfet_01v8", "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8"}
+    models = dict(re.findall(r"^(X\w+) \S+ \S+ \S+ \S+ (\S+)", netlist.read_text(), re.M))
+    copy = re.search(r"(?ms)^\.subckt shifted_comparator .*?^\.ends", LATCH_SHARE.read_text())[0]
+    used = dict(re.findall(r"^(X\w+) \S+ \S+ \S+ \S+ (\w+) ", copy, re.M))
+    assert len(used) == 19
+    assert {name: wrappers[kind] for name, kind in used.items()} == models
 
 
 def inner_ports():

@@ -37,11 +37,11 @@ DEVICES = {
         "MNO": ("nfet_01v8", 0.42, 0.15, "RWL", "XEB", "VSS"),
     },
     "cim_comparator": {
-        "MT": ("nfet_01v8", 8, 0.15, "TAIL", "CLK", "VSS", 2),
+        "MT": ("nfet_01v8", 3, 0.15, "TAIL", "CLK", "VSS", 2),
         "MIP": ("nfet_01v8_lvt", 16, 1, "XP", "INP", "TAIL", 4),
         "MIN": ("nfet_01v8_lvt", 16, 1, "XN", "INN", "TAIL", 4),
-        "MNP": ("nfet_01v8", 12, 0.15, "OP", "ON", "XP", 3),
-        "MNN": ("nfet_01v8", 12, 0.15, "ON", "OP", "XN", 3),
+        "MNP": ("nfet_01v8_lvt", 16, 0.15, "OP", "ON", "XP", 4),
+        "MNN": ("nfet_01v8_lvt", 16, 0.15, "ON", "OP", "XN", 4),
         "MPP": ("pfet_01v8", 2, 0.15, "OP", "ON", "VDD"),
         "MPN": ("pfet_01v8", 2, 0.15, "ON", "OP", "VDD"),
         "MRP": ("pfet_01v8", 24, 0.15, "OP", "CLK", "VDD", 6),
@@ -217,6 +217,7 @@ def test_a_wrong_bitcell_is_reported(netlists, old, new):
     "old, new",
     [
         ("XMNP OP ON XP VSS", "XMNP OP OP XP VSS"),
+        ("XMNN ON OP XN VSS sky130_fd_pr__nfet_01v8_lvt", "XMNN ON OP XN VSS sky130_fd_pr__nfet_01v8"),
         ("XMRP OP CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6", "XMRP OP CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=1"),
         ("XMSA4 SA ON VSS VSS", "XMSA4 SA DOUTB VSS VSS"),
     ],

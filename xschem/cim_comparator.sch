@@ -90,7 +90,7 @@ N 1280 -580 1320 -580 {lab=VSS}
 N 1640 -670 1680 -670 {lab=VSS}
 N 1640 -580 1680 -580 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -400 0 0 {name=MT
-W=8
+W=3
 L=0.15
 nf=2
 mult=1
@@ -113,20 +113,20 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 380 -670 0 0 {name=MNP
-W=12
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -670 0 0 {name=MNP
+W=16
 L=0.15
-nf=3
+nf=4
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 820 -670 0 1 {name=MNN
-W=12
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 -670 0 1 {name=MNN
+W=16
 L=0.15
-nf=3
+nf=4
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 380 -820 0 0 {name=MPP

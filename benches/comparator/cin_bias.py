@@ -8,9 +8,10 @@ CELL = "cim_comparator"
 INNER = ["tail", "xp", "xn"]
 FREQUENCY_HZ = 100e6
 
-# The pair's bias when the latch n devices begin to conduct at 1.0 V, which is
-# the bias of its liens size prediction in sizing/cim_column.toml.
-VGS = 0.87
+# The pair's bias when the latch n devices begin to conduct at 1.0 V, from
+# benches/comparator/pair_bias.spice, which is the bias of its liens size
+# prediction in sizing/cim_column.toml.
+VGS = 0.78
 VDS = 0.58
 LEVELS = {"_hi": 1.18, "": 1.0, "_lo": 0.8}
 

@@ -1,18 +1,18 @@
 input-referred offset of a 10 mV threshold shift in each device of the comparator
 
 .param vdd=1.2
-.param w_tail=8 l_tail=0.15 nf_tail=2
+.param w_tail=3 l_tail=0.15 nf_tail=2
 .param w_input=16 l_input=1 nf_input=4
-.param w_latch_n=12 l_latch_n=0.15 nf_latch_n=3
+.param w_latch_n=16 l_latch_n=0.15 nf_latch_n=4
 .param w_latch_p=2 l_latch_p=0.15 nf_latch_p=1
 .param w_reset=24 l_reset=0.15 nf_reset=6
 .param w_reset_x=8 l_reset_x=0.15 nf_reset_x=2
 .param w_nand_p=0.84 w_nand_n=0.84 l_nand=0.15
 .param t_edge=20p
 
-* the kit's threshold mismatch sigma in mV, W and L in um; nfet_01v8 carries its geometry factor on it
+* the kit's threshold mismatch sigma in mV, W and L in um
 .param sigma_lvt = {5.456/sqrt(w_input*l_input)}
-.param sigma_latch_n = {3.356*(0.064/l_latch_n+0.992)*(0.245/w_latch_n+0.965)*(0.056/(w_latch_n*l_latch_n)+0.999)/sqrt(w_latch_n*l_latch_n)}
+.param sigma_latch_n = {5.456/sqrt(w_latch_n*l_latch_n)}
 .param sigma_latch_p = {5.856/sqrt(w_latch_p*l_latch_p)}
 .param sigma_reset = {5.856/sqrt(w_reset*l_reset)}
 .param sigma_reset_x = {5.856/sqrt(w_reset_x*l_reset_x)}
@@ -56,8 +56,8 @@ vshift_mrxn grxn CLK 0
 XMT TAIL CLK VSS VSS nfet w={w_tail} l={l_tail} nf={nf_tail}
 XMIP XP gip TAIL VSS nfet_lvt w={w_input} l={l_input} nf={nf_input}
 XMIN XN gin TAIL VSS nfet_lvt w={w_input} l={l_input} nf={nf_input}
-XMNP OP gnp XP VSS nfet w={w_latch_n} l={l_latch_n} nf={nf_latch_n}
-XMNN ON gnn XN VSS nfet w={w_latch_n} l={l_latch_n} nf={nf_latch_n}
+XMNP OP gnp XP VSS nfet_lvt w={w_latch_n} l={l_latch_n} nf={nf_latch_n}
+XMNN ON gnn XN VSS nfet_lvt w={w_latch_n} l={l_latch_n} nf={nf_latch_n}
 XMPP OP gpp VDD VDD pfet w={w_latch_p} l={l_latch_p} nf={nf_latch_p}
 XMPN ON gpn VDD VDD pfet w={w_latch_p} l={l_latch_p} nf={nf_latch_p}
 XMRP OP grp VDD VDD pfet w={w_reset} l={l_reset} nf={nf_reset}

@@ -95,9 +95,9 @@ gm, fT and gm/Cgg come from the extraction with resistance, so the source and dr
 
 `make schematics` runs `xschem/netlist build/xschem`, which netlists each schematic with xschem in batch and the kit's xschemrc and checks each subcircuit's ports. It first removes the netlists of an earlier run from its folder, writes the new set in a temporary folder inside it, and moves the set in only when every cell has passed, so a failed run leaves no netlist of the set behind. `make gds` writes the cells' GDS into `build/gds` beside the test structures, and `python layout/cim_cells.py --out FOLDER [CELL ...]` writes some of them. Both generators refuse an empty or blank `--out` with exit status 2 and write nothing. Every device is a ringless primitive of one 0.42 um finger. The cells share one vertical plan of rails, rows and channel tracks, so that a row driver abuts a bitcell or a reference cell, and flipped rows share their rails.
 
-`signoff/cim_column.toml` lists the five cells. drc, lvs and pex pass for all of them, the comparator's locked offset rows are met at tt, and the other spec rows of the column stay in `signoff/pending` until the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures. It runs `signoff validate` on its configuration and checks that the configuration holds its benches before it starts any run.
+`signoff/cim_column.toml` lists the five cells. drc, lvs and pex pass for all of them, the comparator's offset rows are met at the corners where they run, and the other spec rows of the column stay in `signoff/pending` until the timing, the write driver and the column exist. The configuration also holds the characterisation benches of `benches/cells/`, which no spec row uses, so `signoff run` does not run them. `benches/cells/run` runs them with `signoff sim` at every corner of the lock and collects their figures. It runs `signoff validate` on its configuration and checks that the configuration holds its benches before it starts any run.
 
-The comparator cim_comparator (`xschem/cim_comparator.sch`, `layout/cim_cells.py`) is a StrongARM latch with an NMOS input pair of W L = 16 um^2 a device, drawn as a common centroid with dummies, and a NAND set-reset latch that holds DOUT. `doc/comparator.rst` gives its sizing by simulation, its layout, its offset, decision time, input capacitance and energy after extraction, and the decision-margin budget of S3. The locked rows offset_sigma, offset_sigma_hi and offset_sigma_lo run `benches/offset.spice` on the extracted cell over 40 mismatch samples at tt in `signoff run signoff/cim_column.toml`, with CLK from an ideal 20 ps edge, and are met at tt. The project's row offset_sigma_top runs `benches/comparator/offset_top.spice` at the level of the lowest threshold, vdd - 20 mV, with CLK through two inverters of the column's devices, over 40 samples at tt, ss_hot and ff_hot. It fails at ss_hot and ff_hot, with 5.94 and 5.60 mV against 5 mV, and stands in `signoff/pending`. The other benches of `benches/comparator/` have no rows and run with `signoff sim`. `benches/comparator/run` runs one of these decks outside signoff, or as a command bench with `--signoff`. It refuses a missing deck or netlist, a run folder that is a file, a supply that is not above 0 V or is over the least rating in the names of the kit devices that the deck and its cells use, and a kit path with a space, which ngspice cannot read in a `.lib` line.
+The comparator cim_comparator (`xschem/cim_comparator.sch`, `layout/cim_cells.py`) is a StrongARM latch with an NMOS input pair of W L = 16 um^2 a device, drawn as a common centroid with dummies, low-Vt latch n devices and a NAND set-reset latch that holds DOUT. `doc/comparator.rst` gives its sizing by simulation, its layout, its offset, decision time, input capacitance and energy after extraction, and the decision-margin budget of S3. The locked rows offset_sigma, offset_sigma_hi and offset_sigma_lo run `benches/offset.spice` on the extracted cell over 40 mismatch samples at tt in `signoff run signoff/cim_column.toml`, with CLK from an ideal 20 ps edge, and are met at tt. The project's row offset_sigma_top runs `benches/comparator/offset_top.spice` at the level of the lowest threshold, vdd - 20 mV, with CLK through two inverters of the column's devices, over 40 samples at tt, ss_hot and ff_hot, and is met at those three corners. The offset at the other corners is not a row, and `doc/comparator.rst` says which of them were run. The other benches of `benches/comparator/` have no rows and run with `signoff sim`. `benches/comparator/run` runs one of these decks outside signoff, or as a command bench with `--signoff`. It refuses a missing deck or netlist, a run folder that is a file, a supply that is not above 0 V or is over the least rating in the names of the kit devices that the deck and its cells use, and a kit path with a space, which ngspice cannot read in a `.lib` line.
 
 `sizing/cim_column.toml` records every device of the four cells, with its `liens size` pick and predicted figures or the rule that fixes it. `make sizing` rewrites it with `sizing/cim_column.py`, which sizes the requests one after another, and `sizing/cim_column.py --out FILE` writes elsewhere than the committed file. `tests/test_cellsizes.py` holds the xschem netlists and the generator's devices to it. `liens/cellsizes.py` refuses an entry whose device is unknown or whose model is not that device's, and a pick whose request `liens size` would refuse, such as an unknown objective or a bias over the model's rating.
 
