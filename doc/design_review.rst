@@ -321,10 +321,10 @@ R12. CI time over 60 minutes on 2 cores
    corner, three AC runs each on the netlist without resistance, since its
    devices share only ideal source and body nodes. The study's points take
    one process per device for all of their forms. The comparator's offset
-   rows take 40 samples, one process each. On a clean clone of f8ffc7d with
-   an empty HOME, ``.ci/run`` took 754 s on two cores (``taskset -c 6,7``),
-   with 340 s of pytest, 22 s for liens_devices and its fault, and 364 s for
-   the offset rows. The timing is made again whenever benches are added.
+   rows take 40 samples, one process each. On a clean clone of dcb609b with
+   an empty HOME, ``.ci/run`` took 1414 s on two cores (``taskset -c 0,1``),
+   with 395 s of pytest, 26 s for liens_devices and its fault, and 925 s for
+   the four offset rows. The timing is made again whenever benches are added.
 
 Findings of the finger study
 ----------------------------

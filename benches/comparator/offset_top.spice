@@ -30,6 +30,8 @@ set t_end = 13n
 
 * Each trial resets, so that DOUT comes from this decision alone. A failed measure leaves
 * dout_end at -1 and ends the run; a settled DOUT may undershoot VSS by some microvolts.
+* The 20 ps maximum step moved the found offset by at most 0.03 mV against 2 ps, on two
+* seeds at ss_hot, and makes a search about six times shorter.
 set low = -0.06
 set high = 0.06
 set first = 1

@@ -23,7 +23,7 @@ Each command sets up a fresh machine of the project's kind first: Debian package
 6. `signoff run signoff/liens_devices.toml`, ending in its verdict.
 7. `signoff run signoff/cim_column.toml`, whose verdict is the last line of `make check`. It is `SIGNOFF OPEN` while rows of the column stand in `signoff/pending`.
 
-On a clean clone of f8ffc7d with an empty HOME, `.ci/run` took 754 s of wall time on two cores (`taskset -c 6,7`), set-up of the virtual environment included: 340 s of pytest, 17 s for the nine benches of liens_devices with 5 s for the drop_cp fault, and 364 s for the comparator's three offset rows over 40 mismatch samples, with drc, lvs and pex of the column's cells in seconds. The commit after it added one `signoff sim` test of a few seconds. `make study` took 31 s on eight cores.
+On a clean clone of dcb609b with an empty HOME, `.ci/run` took 1414 s of wall time on two cores (`taskset -c 0,1`), set-up of the virtual environment included: 395 s of pytest, 26 s for the benches of liens_devices with 8 s for the drop_cp fault, and 925 s for the comparator's four offset rows, the three locked rows over 40 mismatch samples at tt and offset_sigma_top over 40 samples at each of tt, ss_hot and ff_hot, with drc, lvs and pex of the column's cells in seconds. `make study` took 31 s on eight cores.
 
 ### The study command
 
