@@ -29,8 +29,8 @@ LATCH = ("Sized by simulation with benches/comparator/latch_share.spice, which f
          "10 mV threshold shift of each device causes at 1.18, 1.0 and 0.8 V common mode (doc/comparator.rst).")
 LATCH_N = ("Low-Vt latch n device, sized with the tail by simulation with benches/comparator/latch_share.spice and "
            "benches/comparator/offset_top.spice at vdd - 20 mV (doc/comparator.rst). Its low threshold lets it "
-           "conduct while the input pair is still in saturation near the supply, without the lift that CLK's edge "
-           "gives OP and ON.")
+           "conduct while the input pair is still in saturation near the supply, so that the offset there leans far "
+           "less on the lift that CLK's edge gives OP and ON.")
 TAIL = ("Tail sized with the latch n devices by simulation with benches/comparator/latch_share.spice and "
         "benches/comparator/offset_top.spice at vdd - 20 mV (doc/comparator.rst). A weaker tail keeps TAIL higher "
         "and the pair's gate drive lower near the supply, which raises its gain before the latch n devices conduct "
