@@ -54,62 +54,51 @@ def one_level(text, level):
     return text.replace("foreach level 1.18 1.0 0.8", f"foreach level {level}")
 
 
+def searched(deck):
+    """The deck's text at one level, the figure its search prints, and whether it needs the kit's cells."""
+    if deck == "offset":
+        return one_level(OFFSET.read_text(), "1.0"), "offset_mv", False
+    return OFFSET_TOP.read_text(), "offset_top_mv", True
+
+
+@pytest.fixture
+def cells(netlist):
+    return lambda kit: [netlist, STANDARD_CELLS] if kit else [netlist]
+
+
+@pytest.mark.parametrize("deck", ["offset", "offset_top"])
 @pytest.mark.parametrize("planted_mv", [3, -3])
-def test_the_search_finds_a_planted_offset(netlist, tmp_path, planted_mv):
-    text = one_level(OFFSET.read_text(), "1.0")
+def test_the_search_finds_a_planted_offset(cells, tmp_path, deck, planted_mv):
+    text, figure, kit = searched(deck)
     assert text.count(INSTANCE) == 1
     text = text.replace(INSTANCE, f"vplant inp inp_dut {planted_mv}m\n" + INSTANCE.replace(" inp ", " inp_dut "))
-    done, figures = run(text, tmp_path, [netlist])
+    done, figures = run(text, tmp_path, cells(kit))
     assert done.returncode == 0, done.stderr
-    assert abs(figures["offset_mv"] - planted_mv) < 0.3
+    assert abs(figures[figure] - planted_mv) < 0.3
 
 
-def test_tied_inputs_never_flip_and_fail_the_run(netlist, tmp_path):
-    text = one_level(OFFSET.read_text(), "1.0").replace(INSTANCE, INSTANCE.replace(" inn ", " inp "))
-    done, figures = run(text, tmp_path, [netlist])
+@pytest.mark.parametrize("deck", ["offset", "offset_top"])
+def test_tied_inputs_never_flip_and_fail_the_run(cells, tmp_path, deck):
+    text, figure, kit = searched(deck)
+    done, figures = run(text.replace(INSTANCE, INSTANCE.replace(" inn ", " inp ")), tmp_path, cells(kit))
     assert done.returncode != 0
-    assert "offset_mv" not in figures
+    assert figure not in figures
     assert "does not flip" in (tmp_path / "run/run.log").read_text()
 
 
-def test_a_garbled_measure_fails_the_run(netlist, tmp_path):
-    text = one_level(OFFSET.read_text(), "1.0")
+@pytest.mark.parametrize("deck", ["offset", "offset_top"])
+def test_a_garbled_measure_fails_the_run(cells, tmp_path, deck):
+    text, figure, kit = searched(deck)
     assert MEASURE in text
-    done, figures = run(text.replace(MEASURE, MEASURE.replace(" find ", " fnd ")), tmp_path, [netlist])
+    done, figures = run(text.replace(MEASURE, MEASURE.replace(" find ", " fnd ")), tmp_path, cells(kit))
     assert done.returncode != 0
-    assert "offset_mv" not in figures
+    assert figure not in figures
 
 
 def test_a_missing_cell_netlist_fails_the_run(tmp_path):
     done, figures = run(OFFSET.read_text(), tmp_path, [tmp_path / "absent.spice"])
     assert done.returncode != 0
     assert not figures
-
-
-@pytest.mark.parametrize("planted_mv", [3, -3])
-def test_the_top_level_search_finds_a_planted_offset(netlist, tmp_path, planted_mv):
-    text = OFFSET_TOP.read_text()
-    assert text.count(INSTANCE) == 1
-    text = text.replace(INSTANCE, f"vplant inp inp_dut {planted_mv}m\n" + INSTANCE.replace(" inp ", " inp_dut "))
-    done, figures = run(text, tmp_path, [netlist, STANDARD_CELLS])
-    assert done.returncode == 0, done.stderr
-    assert abs(figures["offset_top_mv"] - planted_mv) < 0.3
-
-
-def test_tied_inputs_never_flip_at_the_top_level(netlist, tmp_path):
-    text = OFFSET_TOP.read_text().replace(INSTANCE, INSTANCE.replace(" inn ", " inp "))
-    done, figures = run(text, tmp_path, [netlist, STANDARD_CELLS])
-    assert done.returncode != 0
-    assert "offset_top_mv" not in figures
-    assert "does not flip" in (tmp_path / "run/run.log").read_text()
-
-
-def test_a_garbled_measure_fails_the_top_level_run(netlist, tmp_path):
-    text = OFFSET_TOP.read_text()
-    assert MEASURE in text
-    done, figures = run(text.replace(MEASURE, MEASURE.replace(" find ", " fnd ")), tmp_path, [netlist, STANDARD_CELLS])
-    assert done.returncode != 0
-    assert "offset_top_mv" not in figures
 
 
 def test_the_top_level_deck_takes_clk_from_kit_devices_and_its_level_from_the_supply():
@@ -125,9 +114,15 @@ def test_the_top_level_deck_takes_clk_from_kit_devices_and_its_level_from_the_su
     assert "vinn inn 0 {vdd - 0.02 - d/2}" in text
 
 
-def test_a_shifted_copy_needs_the_schematic_names(netlist, tmp_path):
-    renamed = tmp_path / "renamed.spice"
-    renamed.write_text(netlist.read_text().replace("XMNP ", "X5 ", 1))
+@pytest.fixture
+def renamed(netlist, tmp_path):
+    """The comparator's netlist with MNP under another name, as an extracted netlist has it."""
+    path = tmp_path / "renamed.spice"
+    path.write_text(netlist.read_text().replace("XMNP ", "X5 ", 1))
+    return path
+
+
+def test_a_shifted_copy_needs_the_schematic_names(renamed, tmp_path):
     command = [RUN, LATCH_SHARE, tmp_path / "run", "--shifted", "--cells", renamed]
     done = subprocess.run(command, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
@@ -201,9 +196,7 @@ def test_the_pair_bias_bench_gives_the_bias_that_the_sizing_and_the_benches_use(
         assert abs(printed - used) < 0.01, (printed, used)
 
 
-def test_the_pair_bias_bench_needs_the_schematic_names(netlist, tmp_path):
-    renamed = tmp_path / "renamed.spice"
-    renamed.write_text(netlist.read_text().replace("XMNP ", "X5 ", 1))
+def test_the_pair_bias_bench_needs_the_schematic_names(renamed, tmp_path):
     done, figures = run(PAIR_BIAS.read_text(), tmp_path / "renamed", [renamed])
     assert done.returncode != 0
     assert "pair_vgs_v" not in figures
